@@ -1,0 +1,102 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut at the typical corner, with its cause
+and the fix that was kept. Figures are from schematic simulations (``signoff sim`` at the corner
+named).
+
+OTA
+---
+
+Outputs at the rail in the held operating point
+   A 1 Tohm hold could not keep the CMFB control node in place, because the off CMFB switches leak
+   about 0.3 nA/um. The floating nodes of ``loop`` and ``noise`` are held with a 1e12 H inductor to
+   a source at the transient value instead, which is a DC short, open above a microhertz and
+   noiseless.
+
+Sinks and top sources in triode
+   The first sizing left the folding sinks and the PMOS top sources without saturation margin at
+   slow_cold. Longer L, larger W and retuned cascode-bias diodes fixed it.
+
+Mirror ratio off by a factor of two
+   Some mirror devices had L = 2 um against a 4 um reference. The lengths now match.
+
+CMFB offset of 24 mV
+   Charge injection of 1 um switches into 100 fF. The switches are now 0.3/0.5 um.
+
+Gain stuck near 57 dB
+   The kit NMOS has an Early voltage of only 2 to 4 V at 0.2 to 0.35 V of drain-source voltage,
+   even at L = 8 um, so a plain NMOS cascode on the folding node gives about 1.4 Mohm. The NMOS
+   cascodes are now gain-boosted by small PMOS-input amplifiers with cascoded loads (73.7 dB at
+   typical, 71.9 dB at slow_cold, open loop into 0.65 pF). A first booster pair sat only 0.14 V
+   above the cascode gate and gave a boost of 9; a narrower pair with more VSG fixed it. The
+   booster load needed its own cascode, because even L = 4 um gave an Early voltage of 3.6 V.
+
+Hold values lost in the sixth digit
+   Control variables keep six digits, and the OTA gain turns 1 uV at the summing nodes into
+   millivolts at the outputs. The held values are passed as millivolt offsets from a round value.
+
+Excitation and array
+--------------------
+
+Operating point failed with every phase low
+   The sense nodes, mass and replica plates all floated. Benches now ramp the supply and the
+   reference from zero (see below).
+
+Steps varied with the code by 0.1 fF
+   With 20 pF of decoupling and a 225 ns time constant, ``vcm`` had not recovered by the end of
+   phase 1 after a code change, and the unequal sense-node capacitances turned the error into
+   differential charge. The decoupling is 10 pF (110 ns), and select lines change 10 ns into
+   phase 1.
+
+Summing-node leakage of 0.7 to 1.25 nA at fast_hot
+   Gate current of the on NMOS switches, up to 425 pA/um2 at 1.32 V and 85 C. The sense shorts
+   were cut to 0.15/0.13 um and the phase-2 switch to 3 um. About 340 pA per summing node remains
+   at fast_hot, against the plan's 60 pA. It is equal on both sides and repeats every cycle, so
+   the trim removes it; it is an open item for the drift row.
+
+Each selected group added 0.28 fF at fast_hot
+   The replica pull-down was much faster than the mass pull-up, so the sense node dipped 170 mV
+   while the mass floated, the bottom plates reached -0.15 V and opened the short-channel sense
+   shorts. The pull-downs now match the pull-ups (about 0.8 ns) and the NMOS gates move 0.2 ns
+   after the PMOS gates. The residue is 0.06 fF per group at fast_hot.
+
+Comparator and phases
+---------------------
+
+Dynamic latch resolved before the preamplifier
+   The first comparator's latch resolved on its own before the preamplifier had developed a
+   signal, and with stronger pull-ups its offset was still above 6 mV. It was replaced by a
+   static PMOS preamplifier with rppd loads and a PMOS-input StrongARM latch.
+
+Hysteresis from the output latch
+   The set-reset gates loaded the latch differently for each stored state (3.3 mV of
+   hysteresis). Two equal inverters now sit in front of the set-reset latch.
+
+Phase gap too small
+   One delay cell gave 1.1 ns of non-overlap at typical. Three ``dlygate4sd3`` cells in each
+   path give 3.59 ns at slow_cold.
+
+Seventeen transfers in a window
+   Gating the resets with phase 1 only released them in phase 2 of the reset cycle, so a window
+   integrated 17 transfers and the null sat at c + d/17 while readout averages c + d/16 (up to
+   0.5 fF). ``wrst`` now holds both resets through the whole reset cycle.
+
+Strobe glitch
+   ``dec`` falls only after the next ``phi1d`` edge, so a strobe taken straight from ``phi1d``
+   fired a full-swing glitch at the start of the next cycle. The strobe uses a copy of ``phi1d``
+   delayed by two more cells; the glitch is below 1 mV at every corner.
+
+Whole circuit
+-------------
+
+Operating point of the whole circuit
+   With the supply on at t = 0, the operating point had to resolve the non-overlap latch and the
+   comparator, and gmin and source stepping ended in NaN. Every whole-circuit bench now ramps the
+   supply and the reference from zero over 1 us, which is also how the part powers up.
+
+Simulation time
+   The first whole-circuit deck ran at about 23 s of CPU per simulated microsecond with
+   ``reltol=1e-4``. Default tolerances with Gear integration halved it, and the status outputs of
+   the logic (code, duty, done, out of range) no longer pass through kit buffers, since they
+   reach only the testbench.

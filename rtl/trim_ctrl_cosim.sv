@@ -1,0 +1,47 @@
+// trim_ctrl with one input and one output vector for d_cosim, bits in the order of the SPICE pin lists
+`timescale 1ns/1ps
+
+module trim_ctrl_cosim (
+    input  logic [0:14] pins_in,
+    output logic [0:26] pins_out
+);
+
+    logic [5:0] code_in, sel_p, sel_n, code;
+    logic [3:0] duty_in, duty;
+    logic       cal, wrst, dec, done, out_of_range;
+
+    // Vector ranges count up from the first pin, so each bus is reversed here.
+    for (genvar i = 0; i < 6; i++) begin : g_six
+        assign code_in[i] = pins_in[5 + i];
+        assign pins_out[i] = sel_p[i];
+        assign pins_out[6 + i] = sel_n[i];
+        assign pins_out[17 + i] = code[i];
+    end
+
+    for (genvar i = 0; i < 4; i++) begin : g_four
+        assign duty_in[i] = pins_in[11 + i];
+        assign pins_out[23 + i] = duty[i];
+    end
+
+    assign pins_out[12:16] = {cal, wrst, dec, done, out_of_range};
+
+    trim_ctrl core (
+        .clk(pins_in[0]),
+        .rst_n(pins_in[1]),
+        .start(pins_in[2]),
+        .decision(pins_in[3]),
+        .load(pins_in[4]),
+        .code_in,
+        .duty_in,
+        .sel_p,
+        .sel_n,
+        .cal,
+        .wrst,
+        .dec,
+        .done,
+        .out_of_range,
+        .code,
+        .duty
+    );
+
+endmodule
