@@ -1,6 +1,6 @@
 semicap-trim noise: input-referred noise from .noise in frozen phase 2, plus sampled kT/C
 .option method=gear reltol=1e-4
-.param sum_p_mv = 0 sum_n_mv = 0 cmc_mv = 0
+.param hold_loop = 0 sum_p_gap = 0.45 sum_n_gap = 0.45 cmc_gap = 0.4
 
 Vdd vdd 0 {vdd}
 Vref_source vref_source 0 {vref}
@@ -67,16 +67,26 @@ Ctest_n test_n sense_n 10f
 Btemperature temperature 0 v = temper
 
 * Holds for the nodes that phase 2 leaves floating. Off-switch leakage of tens of pA would pull a
-* 1 Tohm hold by volts, so each is an inductor of 1e12 H to its transient value: a DC short,
-* open above a microhertz, and noiseless.
-Lhold_sum_p sum_p hold_sum_p 1e12
-Lhold_sum_n sum_n hold_sum_n 1e12
-Lhold_cmc xota.cmc hold_cmc 1e12
-* The held values are passed as offsets in mV, because a control variable keeps only six digits and
-* the OTA gain turns 1 uV at the summing nodes into millivolts at the outputs.
-Vhold_sum_p hold_sum_p 0 {0.45 + sum_p_mv/1000}
-Vhold_sum_n hold_sum_n 0 {0.45 + sum_n_mv/1000}
-Vhold_cmc hold_cmc 0 {0.4 + cmc_mv/1000}
+* 1 Tohm hold by volts, so each is an inductor of 1e15 H: a DC short and noiseless. Against the 50 fF
+* feedback capacitor it resonates at 0.02 Hz, well below the band. Holding the summing nodes on fixed
+* sources would leave the OTA open loop at DC, where tens of microvolts move the outputs by volts and
+* the operating point fails slow and cold. So each summing node follows the opposite output with its
+* transient difference, as in the reset, and cmc follows the output common mode with its transient
+* offset. The holds stay open (hold_loop = 0) through the transient, where inductors between two
+* moving nodes stall the time step.
+Lhold_sum_p sum_p hold_sum_p 1e15
+Lhold_sum_n sum_n hold_sum_n 1e15
+Lhold_cmc xota.cmc hold_cmc 1e15
+Vhold_sum_p gap_sum_p 0 {sum_p_gap}
+Vhold_sum_n gap_sum_n 0 {sum_n_gap}
+Vhold_cmc gap_cmc 0 {cmc_gap}
+Ehold_sum_p hold_sum_p gap_sum_p out_n 0 {hold_loop}
+Ehold_sum_n hold_sum_n gap_sum_n out_p 0 {hold_loop}
+Ehold_cmc_p half_cmc gap_cmc out_p 0 {hold_loop/2}
+Ehold_cmc_n hold_cmc half_cmc out_n 0 {hold_loop/2}
+
+* the comparator's output latch is bistable with the strobe low
+.nodeset v(xcomparator.q)=0 v(xcomparator.qb)={vdd}
 
 .save v(sum_p) v(sum_n) v(xota.cmc) v(out_p) v(out_n) v(temperature)
 
@@ -97,24 +107,26 @@ set t_sum_n = $&tran_sum_n
 set t_cmc = $&tran_cmc
 set t_out_p = $&tran_out_p
 set t_out_n = $&tran_out_n
-let offset_sum_p = 1000*(tran_sum_p - 0.45)
-let offset_sum_n = 1000*(tran_sum_n - 0.45)
-let offset_cmc = 1000*(tran_cmc - 0.4)
-set mv_sum_p = $&offset_sum_p
-set mv_sum_n = $&offset_sum_n
-set mv_cmc = $&offset_cmc
+let gap_sum_p = tran_sum_p - tran_out_n
+let gap_sum_n = tran_sum_n - tran_out_p
+let gap_cmc = tran_cmc - (tran_out_p + tran_out_n)/2
+set gap_sum_p = $&gap_sum_p
+set gap_sum_n = $&gap_sum_n
+set gap_cmc = $&gap_cmc
 
 * hold the floating nodes at their transient values
-alterparam sum_p_mv = $mv_sum_p
-alterparam sum_n_mv = $mv_sum_n
-alterparam cmc_mv = $mv_cmc
+alterparam sum_p_gap = $gap_sum_p
+alterparam sum_n_gap = $gap_sum_n
+alterparam cmc_gap = $gap_cmc
+alterparam hold_loop = 1
 reset
 op
-let diffs = vector(4)
+let diffs = vector(5)
 let diffs[0] = v(sum_p) - $t_sum_p
 let diffs[1] = v(sum_n) - $t_sum_n
 let diffs[2] = v(xota.cmc) - $t_cmc
-let diffs[3] = (v(out_p) - v(out_n)) - ($t_out_p - $t_out_n)
+let diffs[3] = v(out_p) - $t_out_p
+let diffs[4] = v(out_n) - $t_out_n
 let error_mv = 1000*vecmax(abs(diffs))
 echo "op against transient (V): sum_p $&v(sum_p) $t_sum_p sum_n $&v(sum_n) $t_sum_n cmc $&v(xota.cmc) $t_cmc"
 echo "op against transient (V): out_p $&v(out_p) $t_out_p out_n $&v(out_n) $t_out_n"

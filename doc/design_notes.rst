@@ -95,8 +95,23 @@ Operating point of the whole circuit
    comparator, and gmin and source stepping ended in NaN. Every whole-circuit bench now ramps the
    supply and the reference from zero over 1 us, which is also how the part powers up.
 
+Logic lost after a second transient
+   The readout and codes decks first ran several transients in one ngspice session, with
+   ``alterparam`` and ``reset`` between them. The Icarus co-simulation does not start again: the
+   second transient reported 15 of 0 inputs and the array never took its code. Each pass is now
+   its own ngspice run, driven by ``benches/runner.py``.
+
+Timestep failures with a loose transient tolerance
+   XSPICE cuts ``trtol`` to 1 for the whole circuit when the logic is present. Raising it back
+   with ``xtrtol`` halved the run time, but the transient then stopped with a timestep too small
+   at clock edges (at 4 in two trim runs near 45 us, at 5 and 7 within the first 10 us), also
+   with wider bridge delays and a ``minbreak``. The benches keep ``trtol`` at 1, and a run that
+   still stops early is repeated with tighter settings.
+
 Simulation time
    The first whole-circuit deck ran at about 23 s of CPU per simulated microsecond with
-   ``reltol=1e-4``. Default tolerances with Gear integration halved it, and the status outputs of
-   the logic (code, duty, done, out of range) no longer pass through kit buffers, since they
-   reach only the testbench.
+   ``reltol=1e-4``. About 860 timepoints a cycle came from the clock edges through the standard
+   cells and from the 5 ns print step, which also caps the internal step. Default tolerances with
+   Gear integration and a 20 ns step bring it to about 13 s of CPU a microsecond. The status
+   outputs of the logic (code, duty, done, out of range) no longer pass through kit buffers,
+   since they reach only the testbench.

@@ -1,0 +1,53 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+CASE = Path(__file__).resolve().parent / "cases" / "trim_measure_reference.sp"
+FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
+
+
+def run(deck_text, tmp_path):
+    # the case includes the measurement from benches/ by a path relative to its own folder
+    deck = tmp_path / "tests" / "cases" / "trim_measure.sp"
+    deck.parent.mkdir(parents=True)
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "trim_measure.inc").write_text((CASE.parent.parent.parent / "benches" / "trim_measure.inc").read_text())
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return result.returncode, figures
+
+
+def test_known_waveforms(tmp_path):
+    code, figures = run(CASE.read_text(), tmp_path)
+    assert code == 0
+    assert figures["code_sign"] == 1
+    assert figures["code_magnitude"] == 21
+    assert figures["duty"] == 5
+    assert figures["out_of_range"] == 0
+    assert figures["scale_factor_mv_per_ff"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["residual_signed_ff"] == pytest.approx(-1.0, abs=1e-3)
+    assert figures["residual_offset_ff"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["window_residual_ff"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["out_p_max_v"] == pytest.approx(0.624, abs=1e-4)
+    assert figures["out_n_min_v"] == pytest.approx(0.276, abs=1e-4)
+
+
+def test_sign_and_flag_low(tmp_path):
+    text = CASE.read_text().replace("Vcode5 code5 0 1.2", "Vcode5 code5 0 0").replace("Vrange out_of_range 0 0", "Vrange out_of_range 0 1.2")
+    _, figures = run(text, tmp_path)
+    assert figures["code_sign"] == 0
+    assert figures["out_of_range"] == 1
+
+
+def test_unfinished_search_prints_no_figures(tmp_path):
+    text = CASE.read_text().replace("Vdone done 0 pwl(0 0 190u 0 190.01u 1.2)", "Vdone done 0 0")
+    code, figures = run(text, tmp_path)
+    assert code != 0
+    assert "residual_offset_ff" not in figures
