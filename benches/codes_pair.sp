@@ -1,7 +1,7 @@
 semicap-trim codes pass: one code pair, duties 0, 4, 8 and 12 and the next code, 16-cycle averages
 .include $ROOT/benches/fixture.inc
 .model trim_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_ctrl.vvp"] delay=10p
-.option method=gear
+.option method=trap
 
 * Run by benches/runner.py once per pair, which sets pair_code, pair_sign, mismatch_ff and stop.
 * The mismatch is the one the pair's codes trim, so the output stays near zero.

@@ -1,7 +1,7 @@
 semicap-trim start-up: supply ramp with the clock running, output common mode 10 us after the ramp
 .include $ROOT/benches/fixture.inc
 .model trim_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_ctrl.vvp"] delay=10p
-.option method=gear
+.option method=trap
 .param mismatch_ff = 0
 
 * 10 us supply ramp, clock and fixed code 0 from the start

@@ -1,7 +1,7 @@
 semicap-trim whole circuit: search on transistors for {mismatch_ff}, then readout and a 30 fF step
 .include $ROOT/benches/fixture.inc
 .model trim_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_ctrl.vvp"] delay=10p
-.option method=gear
+.option method=trap
 
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vclock clock_source 0 pulse({vdd} 0 0 2n 2n 498n 1u)

@@ -36,6 +36,27 @@ Hold values lost in the sixth digit
    Control variables keep six digits, and the OTA gain turns 1 uV at the summing nodes into
    millivolts at the outputs. The held values are passed as millivolt offsets from a round value.
 
+Noise far above its row
+   ``noise`` reads 2.11 fF at typical and 3.90 fF at fast_hot against 0.2 fF. About 0.9 fF is
+   flicker noise of the OTA, led by the input pair, the booster pairs and loads, the sinks and
+   the top sources; the noise gain of 37 leaves little room. Another 1.9 fF comes from the gate
+   current of the input pair and the phase-2 switches, whose shot noise the frozen phase-2
+   analysis integrates on the summing node from 1 Hz, while the real circuit resets that node
+   every microsecond. Both are open: larger devices in the OTA and its boosters, or a reset
+   that cancels the OTA's own low-frequency noise, are the next steps.
+
+Held operating point of ``loop`` and ``noise``
+   Holding the summing nodes on fixed sources leaves the OTA open loop at DC, and at fast_hot the
+   differential output missed the transient by 10 mV. ``noise`` now ties each summing node to the
+   opposite output with its transient difference, and ``cmc`` to the output common mode, which
+   holds within 0.01 mV. ``loop`` still holds on fixed sources and fails its own check at
+   fast_hot. At slow_cold the operating point of the frozen phase 2 does not converge in either
+   bench (every node reaches NaN, "trouble with node vref"), so neither prints a figure there.
+
+``.noise`` stored nothing
+   ngspice keeps no ``.noise`` data while a ``.save`` is in force. ``noise`` deletes the saves
+   before the analysis.
+
 Excitation and array
 --------------------
 
@@ -111,7 +132,9 @@ Timestep failures with a loose transient tolerance
 Simulation time
    The first whole-circuit deck ran at about 23 s of CPU per simulated microsecond with
    ``reltol=1e-4``. About 860 timepoints a cycle came from the clock edges through the standard
-   cells and from the 5 ns print step, which also caps the internal step. Default tolerances with
-   Gear integration and a 20 ns step bring it to about 13 s of CPU a microsecond. The status
+   cells and from the 5 ns print step, which also caps the internal step. Default tolerances and
+   a 20 ns step bring it to about 13 s of CPU a microsecond with Gear integration, and the
+   trapezoidal rule takes a third fewer timepoints again (12 us of the trim run: 5670 against
+   8282, with the output equal to 0.02 mV). The status
    outputs of the logic (code, duty, done, out of range) no longer pass through kit buffers,
    since they reach only the testbench.
