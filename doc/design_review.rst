@@ -45,10 +45,12 @@ case. Entries marked "not built yet" name a part that is still on ``signoff/pend
      - With the switches frozen in phase 2 the summing nodes and the CMFB control node have no
        DC path, so ``.ac`` and ``.noise`` have no valid operating point.
      - high
-     - The decks run a short phase-2 transient and hold each floating node with a noiseless
-       1 Tohm resistor to its transient value.
+     - The decks run a short phase-2 transient and hold each floating node at its transient
+       value. Off-switch leakage moves a 1 Tohm hold by volts, so the hold is a noiseless
+       inductor (1e12 H in ``loop``, 1e15 H in ``noise``) to a source at that value.
      - ``loop`` and ``noise`` print the held node voltages next to the transient values and fail
-       when they differ by more than 1 mV.
+       when they differ by more than 1 mV. Both benches still fail this at some corners (see
+       ``signoff/pending``).
    * - F5
      - The dither between codes c and c + 1 adds up to one coarse step to the output, which
        leaves the 0.25 to 0.65 V swing of the first plan.
@@ -60,7 +62,7 @@ case. Entries marked "not built yet" name a part that is still on ``signoff/pend
      - Fourteen long whole-circuit runs were not counted in the CPU budget.
      - medium
      - The budget counts them. Planted circuit faults aim at single-run rows.
-     - Measured CPU time per bench in the README.
+     - Measured CPU time per bench in the README. The twelve trim runs dominate.
    * - R1
      - Every row could pass with an array whose range is below the 254 fF that 240 fF of
        mismatch and a 14 fF OTA offset need (about 2% margin at cap bcs).
