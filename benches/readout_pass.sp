@@ -1,7 +1,9 @@
 semicap-trim readout pass: fixed code, 240 fF of mismatch, optional 30 fF step and a stretched phase 2
 .include $ROOT/benches/fixture.inc
 .model trim_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_ctrl.vvp"] delay=10p
-.option method=trap
+* Gear integration: the trapezoidal rule put a numerical tail on the settling of the stretched
+* phase 2 (0.58% at slow_cold against 0.04% with Gear).
+.option method=gear
 
 * Run by benches/runner.py, which sets mismatch_ff, code_magnitude, signal_amplitude and stop.
 

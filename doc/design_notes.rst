@@ -135,6 +135,8 @@ Simulation time
    cells and from the 5 ns print step, which also caps the internal step. Default tolerances and
    a 20 ns step bring it to about 13 s of CPU a microsecond with Gear integration, and the
    trapezoidal rule takes a third fewer timepoints again (12 us of the trim run: 5670 against
-   8282, with the output equal to 0.02 mV). The status
+   8282, with the output equal to 0.02 mV). The trapezoidal rule put a numerical tail on the
+   settling of the stretched phase 2, though (0.58% at slow_cold against 0.04% with Gear), so
+   the readout passes keep Gear. The status
    outputs of the logic (code, duty, done, out of range) no longer pass through kit buffers,
    since they reach only the testbench.
