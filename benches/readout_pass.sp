@@ -9,9 +9,10 @@ semicap-trim readout pass: fixed code, 240 fF of mismatch, optional 30 fF step a
 
 Vdd vdd 0 pwl(0 0 1u {vdd})
 
-* phase 2 of cycle 20 is stretched to 2.5 us for the settled value
+* phase 2 of cycle 20 is stretched to 2.5 us for the settled value; the hold moves only while
+* the clock is already in phase 2, so the clock source itself has no extra edge
 Vclock_pulse clock_pulse 0 pulse({vdd} 0 0 2n 2n 498n 1u)
-Vhold clock_hold 0 pwl(0 0 20.49u 0 20.5u {vdd} 22.49u {vdd} 22.5u 0)
+Vhold clock_hold 0 pwl(0 0 20.6u 0 20.61u {vdd} 22.6u {vdd} 22.61u 0)
 Bclock clock_source 0 v = max(v(clock_pulse), v(clock_hold))
 
 Vreset rst_n 0 pwl(0 0 2.2u 0 2.21u {vdd})

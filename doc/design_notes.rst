@@ -126,8 +126,15 @@ Timestep failures with a loose transient tolerance
    XSPICE cuts ``trtol`` to 1 for the whole circuit when the logic is present. Raising it back
    with ``xtrtol`` halved the run time, but the transient then stopped with a timestep too small
    at clock edges (at 4 in two trim runs near 45 us, at 5 and 7 within the first 10 us), also
-   with wider bridge delays and a ``minbreak``. The benches keep ``trtol`` at 1, and a run that
-   still stops early is repeated with tighter settings.
+   with wider bridge delays and a ``minbreak``. The benches keep ``trtol`` at 1. A repeated
+   transient in the same session cannot help, because Icarus refuses to run the logic a second
+   time and ngspice then waits for ever, so a run that stops early fails at once.
+
+Timestep failure at the stretched clock
+   The readout's stretched phase 2 came from the maximum of the clock pulse and a hold pulse,
+   and the hold rose 10 ns before the clock's own phase-2 edge. The kink stopped the transient
+   at 20.494 us at typical with Gear. The hold now moves only while the clock is already in
+   phase 2.
 
 Simulation time
    The first whole-circuit deck ran at about 23 s of CPU per simulated microsecond with

@@ -60,6 +60,10 @@ skipped and `out_of_range` is raised.
 No whole sign-off run has been recorded yet.
 <!-- results end -->
 
+## CPU time
+
+CPU_TABLE_PLACEHOLDER
+
 ## Tools
 
 The project needs these tools on the machine:
