@@ -62,7 +62,21 @@ No whole sign-off run has been recorded yet.
 
 ## CPU time
 
-CPU_TABLE_PLACEHOLDER
+CPU time of one ngspice run on one thread, from the whole run of `.ci/run` (16 jobs on 8 cores,
+so the times include some contention) and, for `readout` at typical, from `signoff sim` after the
+clock fix. The sign-off needs more than 700 CPU-minutes in all, above the 200 CPU-minutes it should take;
+the twelve trim runs dominate, because the logic's co-simulation keeps ngspice at a transient
+tolerance of 1 and every clock edge passes through about 30 standard cells.
+
+| bench | runs in a sign-off | CPU per run (min) |
+|---|---|---|
+| `trim` | 12 (3 corners, 2 mismatch values, 2 samples) | more than 40 |
+| `codes` | 1 (3 pair runs side by side) | more than 40 per pair |
+| `readout` | 3 (3 passes each) | 8 to 14 |
+| `loop` | 3 | 5 to 9 |
+| `noise` | 3 | 3 to 5 |
+| `startup` | 3 | 3 |
+| `steps` | 30 (3 corners, 10 samples) | 1.3 to 1.6 |
 
 ## Tools
 
