@@ -59,8 +59,9 @@ skipped and `out_of_range` is raised.
 <!-- results begin -->
 Figures from the schematic (no block is drawn yet), from the whole run of `.ci/run` at commit
 327630e and, for the readout at typical, from `signoff sim signoff/semicap_trim.toml readout` after
-the clock fix of the next commit. The noise figure is an estimate from `.noise`. The trim and codes
-runs of that whole run had not finished when these figures were recorded.
+the clock fix of the next commit. The noise figure is an estimate from `.noise`. The codes bench hit
+its 90-minute limit in that run, and the twelve trim runs had not finished after 45 CPU-minutes
+each, so duty_transfer, residual_offset and trimmed_scale_factor have no figure yet.
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
