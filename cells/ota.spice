@@ -13,11 +13,15 @@ XNC vbnc vbnc vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 
 * input pair, own well on the tail
 XP0 tail vbp vdd vdd sg13_lv_pmos w=192u l=2u ng=16 as=40.08p ad=36.48p ps=222.7u pd=198.1u  $ 60 uA, VSD about 0.15 V at slow and cold
-XP1 foldn inp tail tail sg13_lv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ weak inversion, gm/ID about 20 at 30 uA
+* From the gm/ID tables at 30 uA and L = 1 um: gm/ID 16.7 typical, 18.9 slow_cold, so gm is 0.50 and
+* 0.57 mS, above the 0.48 mS that 110 MHz into 0.7 pF needs at a feedback factor of 0.021.
+* Offset: the kit's 2.2 mV um over sqrt(80 um2) gives 0.35 mV for the pair. With the sinks (0.50 mV
+* at the input) and the top sources (0.15 mV) sigma is about 0.65 mV, inside the 1.5 mV target.
+XP1 foldn inp tail tail sg13_lv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ weak inversion
 XP2 foldp inn tail tail sg13_lv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 
 * folding sinks, all of the current steered by the CMFB
-XN1 foldn cmc vss vss sg13_lv_nmos w=40u l=4u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  $ about 58 uA, long L for flicker noise and output resistance, fingers as in XRS
+XN1 foldn cmc vss vss sg13_lv_nmos w=40u l=4u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  $ about 58 uA, large area for offset (3.9 mV um, gm 0.58 mS), fingers as in XRS
 XN2 foldp cmc vss vss sg13_lv_nmos w=40u l=4u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
 * CMFB reference: one eighth of a half circuit, so cmref is the gate voltage that balances the branch currents

@@ -1,47 +1,50 @@
-* Two-phase non-overlapping clock with delayed copies and reset gating, kit standard cells
-.subckt phases clk cal wrst dec phi1 phi1d phi2 phi2d rst1 rst2 strobe vdd vss
+* Two-phase clock with phase-1 skip, switch controls and the logic clock, kit cells
+.subckt phases clk hold cal wrst phi1 phi2 az fbc rst2 strobe lclk vdd vss
 
-* non-overlap latch
-Xclkb clkb clk vdd vss sg13g2_inv_1
-Xgate1 early1 clkb back2 vdd vss sg13g2_nor2_1
-Xgate2 early2 clk back1 vdd vss sg13g2_nor2_1
+* hold latch, transparent while clk and its late copy are both low
+* It is closed through every phase-1 request, so a hold that moves late cannot cut phase 1 short.
+* It opens only after the late copy has fallen, so that the strobe, which needs clk high, is off
+* well before held can move.
+Xlatch held hold latch_closed vdd vdd vss sg13g2_dllrq_1
+Xheldb heldb held vdd vss sg13g2_inv_1
+Xclosed latch_closed clkb clk_lateb vdd vss sg13g2_nand2_1
 
-* phase 1 and its delayed copy
-Xdrive1 phi1 early1 vdd vss sg13g2_buf_8
-Xdelay1 slow1 phi1 vdd vss sg13g2_dlygate4sd3_1
-Xdelay1b later1 slow1 vdd vss sg13g2_dlygate4sd3_1
-Xdelay1c late1 later1 vdd vss sg13g2_dlygate4sd3_1
-Xdrive1d phi1d late1 vdd vss sg13g2_buf_8
+* phase requests
+Xask1 ask1b clk heldb vdd vss sg13g2_nand2_1
+Xask2 ask2 ask1b vdd vss sg13g2_inv_1
 
-* phase 2 and its delayed copy
-Xdrive2 phi2 early2 vdd vss sg13g2_buf_8
-Xdelay2 slow2 phi2 vdd vss sg13g2_dlygate4sd3_1
-Xdelay2b later2 slow2 vdd vss sg13g2_dlygate4sd3_1
-Xdelay2c late2 later2 vdd vss sg13g2_dlygate4sd3_1
-Xdrive2d phi2d late2 vdd vss sg13g2_buf_8
+* non-overlap latch, each phase waits for a delayed copy of the other
+Xgate1 phi1 ask1b phi2d vdd vss sg13g2_nor2_2
+Xgate2 phi2 ask2 phi1d vdd vss sg13g2_nor2_2
 
-* The feedback is taken from the delayed phases and delayed again, so that a phase rises only after the
-* other delayed phase has fallen. Three delay cells keep the gap above 3 ns at the slow corner.
-Xback1a hold1 phi1d vdd vss sg13g2_dlygate4sd3_1
-Xback1b held1 hold1 vdd vss sg13g2_dlygate4sd3_1
-Xback1 back1 held1 vdd vss sg13g2_dlygate4sd3_1
-Xback2a hold2 phi2d vdd vss sg13g2_dlygate4sd3_1
-Xback2b held2 hold2 vdd vss sg13g2_dlygate4sd3_1
-Xback2 back2 held2 vdd vss sg13g2_dlygate4sd3_1
+* delayed copies
+* An RC per phase replaces a chain of delay cells, because every cell of a chain adds its own
+* sharp edge to each clock edge and costs the simulator time points. The RC node drives the other
+* phase's gate directly, so a copy that rises changes nothing and makes no edge of its own.
+* 18 kohm and 200 fF keep the gap between the phases at about 3.3 ns typical.
+XR1 phi1 phi1d vss rppd w=0.5u l=35u
+XC1 phi1d vss cap_cmim w=11.5u l=11.5u
+XR2 phi2 phi2d vss rppd w=0.5u l=35u
+XC2 phi2d vss cap_cmim w=11.5u l=11.5u
 
-* reset gating
-* In a window, wrst holds both resets through its whole cycle, phase 2 included, so that the window
-* integrates exactly the 16 transfers of cycles 1 to 16.
-Xcalb calb cal vdd vss sg13g2_inv_1
+* switch controls
+* S_u conducts in phase 1 and through the reset cycle of a window. S_o conducts always in readout,
+* and in a window everywhere but phase 1 and the gaps, so that fb holds the integrated charge.
+Xaz az phi1 wrst vdd vss sg13g2_or2_1
+Xopen fb_open phi2 wrst vdd vss sg13g2_nor2_1
+Xfbc fbc fb_open cal vdd vss sg13g2_nand2_1
 Xwrstb wrstb wrst vdd vss sg13g2_inv_1
-Xreadout reset1b phi1 calb vdd vss sg13g2_nand2_1
-Xrst1 rst1i reset1b wrstb vdd vss sg13g2_nand2_1
-Xrst2 rst2i cal wrstb vdd vss sg13g2_nand2_1
-Xdrive_rst1 rst1 rst1i vdd vss sg13g2_buf_4
-Xdrive_rst2 rst2 rst2i vdd vss sg13g2_buf_4
+Xrst2 rst2 cal wrstb vdd vss sg13g2_nand2_1
 
-* The strobe follows the late copy of phi1d because dec falls only after the next phi1d edge, and a strobe
-* taken from phi1d itself would fire again for that moment at the start of the next cycle.
-Xstrobeb strobeb dec back1 vdd vss sg13g2_nand2_1
-Xstrobe strobe strobeb vdd vss sg13g2_inv_2
-.ends
+* strobe in the skipped phase 1 of a decision cycle
+* It waits for a late copy of clk, so that the logic clock that it also gives comes about as late
+* as phi1 does in other cycles, well after the hold latch has closed on the old hold.
+Xclkb clkb clk vdd vss sg13g2_inv_1
+XR3 clk ramp3 vss rppd w=0.5u l=35u
+XC3 ramp3 vss cap_cmim w=11.5u l=11.5u
+Xlateb clk_lateb ramp3 vdd vss sg13g2_inv_1
+Xstrobe strobe clkb heldb clk_lateb vdd vss sg13g2_nor3_1
+
+* logic clock, free running: phi1, or the strobe where phase 1 is skipped
+Xlclk lclk phi1 strobe vdd vss sg13g2_or2_1
+.ends phases

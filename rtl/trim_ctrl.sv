@@ -2,8 +2,10 @@
 // In readout it drives the array with the sign, code and duty in force, dithering between codes c and c + 1
 // over a free-running count of 16 cycles. A rising start runs the search: one 18-cycle window at code 0 picks
 // the sign, five windows set the coarse bits and four windows the duty, each kept while the comparator still
-// sees the residual on the side it started from. Every output is a register, so the select lines move only
-// just after a clk edge, which is phi1d in the circuit.
+// sees the residual on the side it started from. Every output is a register clocked by lclk, the start of
+// phase 1, so the select lines move while the OTA sits in unity gain. The last cycle of a window is a
+// decision cycle: hold asks the phase generator one cycle ahead to skip its phase 1, and the array and the
+// averaging count stay as they are through it, so nothing reaches the held integrator.
 
 module trim_ctrl (
     input  logic       clk,
@@ -17,7 +19,7 @@ module trim_ctrl (
     output logic [5:0] sel_n,
     output logic       cal,
     output logic       wrst,
-    output logic       dec,
+    output logic       hold,
     output logic       done,
     output logic       out_of_range,
     output logic [5:0] code,
@@ -25,6 +27,7 @@ module trim_ctrl (
 );
 
     localparam logic [4:0] LAST_CYCLE = 5'd17;
+    localparam logic [4:0] LAST_TRANSFER = 5'd16;
     localparam logic [3:0] LAST_WINDOW = 4'd9;
 
     // state
@@ -32,7 +35,7 @@ module trim_ctrl (
     logic [4:0] magnitude, cycle;
     logic [3:0] fraction, count, window;
 
-    logic       sign_next, cal_next, done_next, range_next, first_next;
+    logic       sign_next, cal_next, done_next, range_next, first_next, deciding;
     logic [4:0] magnitude_next, cycle_next, level;
     logic [3:0] fraction_next, count_next, window_next;
     logic [5:0] groups;
@@ -109,8 +112,12 @@ module trim_ctrl (
     end
 
     // averaging count and array decoder
+    assign deciding = cal_next && cycle_next == LAST_CYCLE;
+
     always_comb begin
-        if (cal_next)
+        if (deciding)
+            count_next = count;
+        else if (cal_next)
             count_next = 4'(cycle_next - 5'd1);
         else
             count_next = count + 4'd1;
@@ -137,7 +144,7 @@ module trim_ctrl (
             cycle <= '0;
             cal <= 1'b0;
             wrst <= 1'b0;
-            dec <= 1'b0;
+            hold <= 1'b0;
             done <= 1'b0;
             out_of_range <= 1'b0;
             sel_p <= '0;
@@ -155,11 +162,13 @@ module trim_ctrl (
             cycle <= cycle_next;
             cal <= cal_next;
             wrst <= cal_next && cycle_next == 5'd0;
-            dec <= cal_next && cycle_next == LAST_CYCLE;
+            hold <= cal_next && cycle_next == LAST_TRANSFER;
             done <= done_next;
             out_of_range <= range_next;
-            sel_p <= sign_next ? groups : '0;
-            sel_n <= sign_next ? '0 : groups;
+            if (!deciding) begin
+                sel_p <= sign_next ? groups : '0;
+                sel_n <= sign_next ? '0 : groups;
+            end
             code <= {sign_next, magnitude_next};
             duty <= fraction_next;
         end

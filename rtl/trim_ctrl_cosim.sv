@@ -8,7 +8,7 @@ module trim_ctrl_cosim (
 
     logic [5:0] code_in, sel_p, sel_n, code;
     logic [3:0] duty_in, duty;
-    logic       cal, wrst, dec, done, out_of_range;
+    logic       cal, wrst, hold, done, out_of_range;
 
     // Vector ranges count up from the first pin, so each bus is reversed here.
     for (genvar i = 0; i < 6; i++) begin : g_six
@@ -23,7 +23,7 @@ module trim_ctrl_cosim (
         assign pins_out[23 + i] = duty[i];
     end
 
-    assign pins_out[12:16] = {cal, wrst, dec, done, out_of_range};
+    assign pins_out[12:16] = {cal, wrst, hold, done, out_of_range};
 
     trim_ctrl core (
         .clk(pins_in[0]),
@@ -37,7 +37,7 @@ module trim_ctrl_cosim (
         .sel_n,
         .cal,
         .wrst,
-        .dec,
+        .hold,
         .done,
         .out_of_range,
         .code,
