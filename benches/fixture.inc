@@ -1,4 +1,5 @@
-* readout fixture: reference, bias, sensor model, clock buffer, ADC load and the top
+* readout fixture: reference, bias, sensor model, clock buffer and ADC load; the deck places the top
+.include ../cells/semicap_trim_analog.spice
 .include ../cells/semicap_trim.spice
 
 * reference through its source impedance
@@ -27,8 +28,3 @@ Xclock_buffer clk clock_source vdd 0 sg13g2_inv_2
 * ADC sampling load
 Cadc_p out_p 0 0.5p
 Cadc_n out_n 0 0.5p
-
-Xdut mass sense_p sense_n out_p out_n vref ibias clk rst_n start load
-+ code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 duty_in0 duty_in1 duty_in2 duty_in3
-+ decision done out_of_range code0 code1 code2 code3 code4 code5 duty0 duty1 duty2 duty3 vdd 0
-+ semicap_trim

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Command benches that need several whole-circuit transients: codes and readout.
+"""Command bench codes: fixed code pairs and duties on the whole circuit, one ngspice run per pair.
 
 The calibration logic runs in Icarus through d_cosim, which cannot be started twice in one
-ngspice session, so every pass is its own ngspice run. Each pass deck is the sign-off header and
-netlist followed by a body deck from benches/ with this pass's parameters.
+ngspice session, so every pair is its own ngspice run. Each pair deck is the sign-off header and
+netlist, this pair's parameters and stimulus, then benches/codes_pair.sp.
 """
 
 import math
@@ -13,21 +13,23 @@ import subprocess
 import sys
 from pathlib import Path
 
+import cost
+
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
-# codes: pairs (c, sign) across the range, one of each sign
-PAIRS = [(3, 0), (15, 1), (27, 0)]
+# pairs (c, sign, duties) across the range, both signs; c = 7 swaps 7 units for 8
+PAIRS = [(3, 0, (4, 8, 12)), (15, 1, (4, 8, 12)), (27, 0, (4, 8, 12)), (7, 0, (1, 8))]
 UNIT_FF = 9.3
-CODES_STOP_US = 110
-
-# readout: 240 fF of mismatch, first trimmed by code 26 of the typical unit
-READOUT_MISMATCH_FF = 240
-READOUT_FIRST_CODE = 26
-NOMINAL_SCALE_MV_PER_FF = 12.0
 SIGNAL_FF = 30
-STEP_TARGET_V = 0.36
+
+# pair timing in clock cycles: a setting reaches the array at the start of its first cycle and is
+# averaged over the 16 cycles after that one; the last setting is code c with the 30 fF step
+FIRST_CYCLE = 8
+SETTING_CYCLES = 17
+STEP_CYCLES = 4
+PARALLEL = 3
 
 
 class BenchError(RuntimeError):
@@ -59,14 +61,54 @@ def require(figures, names, where):
     return [figures[name] for name in names]
 
 
-def pass_deck(body_path, params, stop_us, header, netlist, root=ROOT):
+def pair_settings(code, duties):
+    """(magnitude, duty, signal) of each setting in order, the step setting last."""
+    if not 0 <= code < 31:
+        raise BenchError(f"code {code} has no code above it")
+    if any(not 0 < duty < 16 for duty in duties):
+        raise BenchError(f"duties {duties} are not all within 1 to 15")
+    return [(code, 0, 0)] + [(code, duty, 0) for duty in duties] + [(code + 1, 0, 0), (code, 0, SIGNAL_FF)]
+
+
+def change_us(index):
+    """Time of the input change that puts setting index on the array, in phase 1 of the cycle before."""
+    return FIRST_CYCLE + SETTING_CYCLES * index - 1 + 0.1
+
+
+def pwl(values):
+    points = [f"0 {values[0]}"]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            t = change_us(index)
+            points.append(f"{t:g}u {values[index - 1]} {t + 0.01:g}u {values[index]}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def stimulus(code, sign, duties):
+    """Code, duty and signal sources of one pair, and its stop time in us."""
+    settings = pair_settings(code, duties)
+    level = lambda bit: "{vdd}" if bit else "0"
+    lines = []
+    for bit in range(5):
+        lines.append(f"Vcode{bit} code_in{bit} 0 " + pwl([level(m >> bit & 1) for m, _, _ in settings]))
+    lines.append(f"Vcode5 code_in5 0 {level(sign)}")
+    for bit in range(4):
+        lines.append(f"Vduty{bit} duty_in{bit} 0 " + pwl([level(d >> bit & 1) for _, d, _ in settings]))
+    lines.append("Vsignal signal_ff 0 " + pwl([signal for _, _, signal in settings]))
+    last = len(settings) - 1
+    stop_us = FIRST_CYCLE + SETTING_CYCLES * last + 1 + STEP_CYCLES
+    return lines, stop_us
+
+
+def pass_deck(body_path, params, variables, lines, header, netlist, root=ROOT):
     body = Path(body_path).read_text().replace("$ROOT", str(root)).splitlines()
     title = body[0]
-    lines = [title, f".include {header}", f".include {netlist}"]
-    lines += [f".param {name} = {value}" for name, value in params.items()]
-    lines += [".control", f"set stop = {stop_us}e-6", ".endc"]
-    lines += body[1:]
-    return "\n".join(lines) + "\n"
+    deck = [title, f".include {header}", f".include {netlist}"]
+    deck += [f".param {name} = {value}" for name, value in params.items()]
+    deck += lines
+    deck += [".control"] + [f"set {name} = {value}" for name, value in variables.items()] + [".endc"]
+    deck += body[1:]
+    return "\n".join(deck) + "\n"
 
 
 def spiceinit():
@@ -76,109 +118,94 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def start_pass(name, body, params, stop_us):
+def start_pass(name, deck_text):
     work = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     (work / ".spiceinit").write_text(spiceinit())
     deck = work / f"{name}.sp"
-    deck.write_text(pass_deck(ROOT / "benches" / body, params, stop_us, header, netlist))
+    deck.write_text(deck_text)
     log = open(work / f"{name}.log", "w")
     return name, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=work, stdout=log, stderr=subprocess.STDOUT)
 
 
-def finish_pass(started, expected):
+def finish_pass(started):
     name, log, process = started
     returncode = process.wait()
     log.close()
-    text = Path(log.name).read_text()
+    text = Path(log.name).read_text(errors="replace")
     if returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {returncode}, see {name}.log")
-    return require(parse_figures(text), expected, name)
+    return text
 
 
-def run_pass(name, body, params, stop_us, expected):
-    return finish_pass(start_pass(name, body, params, stop_us), expected)
+def run_passes(decks, parallel=PARALLEL):
+    """Runs (name, deck) pairs at most parallel at a time; the logs in the same order."""
+    logs, running = {}, []
+    try:
+        for name, text in decks:
+            if len(running) == parallel:
+                started = running.pop(0)
+                logs[started[0]] = finish_pass(started)
+            running.append(start_pass(name, text))
+        while running:
+            started = running.pop(0)
+            logs[started[0]] = finish_pass(started)
+    finally:
+        for _, log, process in running:
+            process.kill()
+            process.wait()
+            log.close()
+    return [logs[name] for name, _ in decks]
 
 
-def duty_errors(averages, scale_mv_per_ff):
-    """Distance of duties 4, 8 and 12 from the line between codes c and c + 1, in fF."""
-    if len(averages) != 5:
-        raise BenchError("a pair needs five averages: duties 0, 4, 8, 12 and the next code")
+def duty_errors(averages, duties, scale_mv_per_ff):
+    """Distance of each duty's average from the line between codes c and c + 1, in fF.
+
+    averages holds duty 0, then one per duty, then code c + 1 at duty 0.
+    """
+    if len(averages) != len(duties) + 2:
+        raise BenchError(f"{len(duties)} duties need {len(duties) + 2} averages, not {len(averages)}")
     if not scale_mv_per_ff > 0:
         raise BenchError(f"scale factor {scale_mv_per_ff} is not positive")
-    start, end = averages[0], averages[4]
+    start, end = averages[0], averages[-1]
     errors = []
-    for index, duty in enumerate((4, 8, 12), start=1):
+    for average, duty in zip(averages[1:-1], duties):
         expected = start + (end - start) * duty / 16
-        errors.append(abs(averages[index] - expected) * 1000 / scale_mv_per_ff)
+        errors.append(abs(average - expected) * 1000 / scale_mv_per_ff)
     return errors
 
 
-def corrected_code(first_code, offset_v, scale_mv_per_ff=NOMINAL_SCALE_MV_PER_FF, unit_ff=UNIT_FF):
-    """Code of sign 0 that leaves the smallest residual: a positive offset needs more units."""
-    units = offset_v * 1000 / scale_mv_per_ff / unit_ff
-    return min(31, max(0, first_code + math.floor(units + 0.5)))
-
-
-def settling_error_pct(reset_v, at_400ns_v, settled_v):
-    step = settled_v - reset_v
-    if step == 0:
-        raise BenchError("no output step to settle")
-    return abs(at_400ns_v - settled_v) / abs(step) * 100
-
-
 def codes():
-    # the pairs are independent single-thread runs, so they run side by side
-    names = [f"average{k}_v" for k in range(5)] + ["scale_factor_mv_per_ff", "unit_kit_ff"]
-    started = []
-    for index, (code, sign) in enumerate(PAIRS):
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    decks = []
+    for index, (code, sign, duties) in enumerate(PAIRS):
+        # the mismatch that the pair's codes trim, so the output stays near zero
         mismatch = (1 - 2 * sign) * (code + 0.5) * UNIT_FF
-        params = {"pair_code": code, "pair_sign": sign, "mismatch_ff": f"{mismatch:.4f}"}
-        started.append(start_pass(f"pair{index}", "codes_pair.sp", params, CODES_STOP_US))
-    results = [finish_pass(run, names) for run in started]
+        lines, stop_us = stimulus(code, sign, duties)
+        params = {"mismatch_ff": f"{mismatch:.4f}"}
+        variables = {"stop": f"{stop_us}e-6", "first_cycle": FIRST_CYCLE, "setting_cycles": SETTING_CYCLES,
+                     "settings": len(duties) + 2, "step_cycles": STEP_CYCLES, "signal_ff": SIGNAL_FF}
+        decks.append((f"pair{index}", pass_deck(ROOT / "benches" / "codes_pair.sp", params, variables, lines,
+                                                header, netlist)))
+    logs = run_passes(decks)
 
     worst = 0.0
-    for index, (*averages, scale, unit) in enumerate(results):
-        errors = duty_errors(averages, scale)
-        for duty, error in zip((4, 8, 12), errors):
+    blocks = []
+    for index, ((code, sign, duties), text) in enumerate(zip(PAIRS, logs)):
+        names = [f"average{k}_v" for k in range(len(duties) + 2)] + ["scale_factor_mv_per_ff", "unit_kit_ff"]
+        *averages, scale, unit = require(parse_figures(text), names, f"pair{index}")
+        blocks += cost.parse(text)
+        errors = duty_errors(averages, duties, scale)
+        for duty, error in zip(duties, errors):
             print(f"pair{index}_duty{duty}_error_ff = {error:.5g}")
-        print(f"pair{index}_step_ff = {abs(averages[4] - averages[0]) * 1000 / scale:.5g}")
+        print(f"pair{index}_step_ff = {abs(averages[-1] - averages[0]) * 1000 / scale:.5g}")
         print(f"pair{index}_scale_factor_mv_per_ff = {scale:.5g}")
         print(f"unit_kit_ff = {unit:.5g}")
         worst = max(worst, *errors)
     print(f"duty_error_ff = {worst:.5g}")
+    print(cost.report(cost.totals(blocks)))
 
 
-def readout():
-    base = {"mismatch_ff": READOUT_MISMATCH_FF}
-
-    # offset at the first code, code corrected by whole units for the corner's unit
-    (offset,) = run_pass("offset", "readout_pass.sp", {**base, "code_magnitude": READOUT_FIRST_CODE,
-                                                        "signal_amplitude": 0}, 14, ["offset_v"])
-    code = corrected_code(READOUT_FIRST_CODE, offset)
-    print(f"trim_code = {code}")
-
-    # 30 fF step at that code
-    trimmed = {**base, "code_magnitude": code}
-    before, after, current = run_pass("step", "readout_pass.sp", {**trimmed, "signal_amplitude": SIGNAL_FF}, 19,
-                                      ["offset_v", "signal_v", "supply_current_ua"])
-    scale = (after - before) / SIGNAL_FF * 1000
-    if not scale > 0:
-        raise BenchError(f"scale factor {scale} is not positive")
-
-    # signal for a settled step of 360 mV, phase 2 stretched
-    amplitude = (STEP_TARGET_V - before) * 1000 / scale
-    reset, at_400ns, settled = run_pass("settling", "readout_pass.sp", {**trimmed, "signal_amplitude": f"{amplitude:.4f}"},
-                                        23, ["reset_v", "at_400ns_v", "settled_v"])
-    print(f"offset_at_trim_mv = {before * 1000:.5g}")
-    print(f"scale_factor_mv_per_ff = {scale:.5g}")
-    print(f"supply_current_ua = {current:.5g}")
-    print(f"settling_signal_ff = {amplitude:.5g}")
-    print(f"settling_step_mv = {(settled - reset) * 1000:.5g}")
-    print(f"settling_error_pct = {settling_error_pct(reset, at_400ns, settled):.5g}")
-
-
-BENCHES = {"codes": codes, "readout": readout}
+BENCHES = {"codes": codes}
 
 
 def main(argv=None):
@@ -188,7 +215,7 @@ def main(argv=None):
         return 2
     try:
         BENCHES[argv[0]]()
-    except (BenchError, KeyError, OSError) as error:
+    except (BenchError, cost.CostError, KeyError, OSError) as error:
         print(f"{argv[0]} failed: {error}", file=sys.stderr)
         return 1
     return 0

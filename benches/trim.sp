@@ -3,6 +3,11 @@ semicap-trim whole circuit: search on transistors for {mismatch_ff}, then readou
 .model trim_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_ctrl.vvp"] delay=10p
 .option method=trap
 
+Xdut mass sense_p sense_n out_p out_n vref ibias clk rst_n start load
++ code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 duty_in0 duty_in1 duty_in2 duty_in3
++ decision done out_of_range code0 code1 code2 code3 code4 code5 duty0 duty1 duty2 duty3 vdd 0
++ semicap_trim
+
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vclock clock_source 0 pulse({vdd} 0 0 2n 2n 498n 1u)
 
@@ -24,7 +29,7 @@ Vduty3 duty_in3 0 0
 * 30 fF step in phase 1 of cycle 216
 Vsignal signal_ff 0 pwl(0 0 216.1u 0 216.11u 30)
 
-.save v(out_p) v(out_n) v(done) v(out_of_range) v(vdd) v(xdut.dec)
+.save v(out_p) v(out_n) v(done) v(out_of_range) v(vdd) v(xdut.xanalog.strobe)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(duty0) v(duty1) v(duty2) v(duty3)
 
 .control

@@ -60,8 +60,16 @@ let after = after/16
 let scale = (after - before)/30*1000
 let residual = before*1000/scale
 
-* last calibration window: 16 transfers on 250 fF, held in phase 1 of the decision cycle
-meas tran last_decision when v(xdut.dec)=$&threshold rise=10
+* last calibration window: 16 transfers on 250 fF, held through the decision cycle
+* The search strobes the comparator exactly ten times, and the tenth strobe must be the last.
+let last_decision = -1
+let tenth_decision = -2
+meas tran tenth_decision when v(xdut.xanalog.strobe)=$&threshold rise=10
+meas tran last_decision when v(xdut.xanalog.strobe)=$&threshold rise=last
+if tenth_decision <> last_decision
+  echo "the comparator was not strobed exactly ten times"
+  quit 1
+end
 let t_window = last_decision + 100n
 meas tran window_output find output at=$&t_window
 let window_residual = window_output*250/(16*0.6)

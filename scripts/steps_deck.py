@@ -50,10 +50,9 @@ lines.append("Vdd vdd 0 pwl(0 0 1u {vdd})")
 lines.append("Vref vref_src 0 pwl(0 0 1u {vref})")
 lines.append("Rref vref_src vref 50")
 lines.append("")
-lines.append("* phases from active-low pulses through kit inverters, clk high is phase 1; the phase")
-lines.append("* generator is left out to keep 64 cycles of the array short, its edges are matched here")
-for name, delay, on, width in (("phi1", 496, False, 505), ("phi1d", 498, False, 505),
-                                ("phi2", 502, True, 493), ("phi2d", 504, True, 493)):
+lines.append("* plate phases from active-low pulses through kit inverters, clk high is phase 1; the")
+lines.append("* phase generator is left out to keep 64 cycles of the array short, its edges are matched here")
+for name, delay, on, width in (("phi1d", 498, False, 505), ("phi2d", 504, True, 493)):
     levels = "{vdd} 0" if on else "0 {vdd}"
     lines.append(f"V{name} {name}_b 0 PULSE({levels} {delay}n 1n 1n {width}n 1u)")
     lines.append(f"X{name} {name} {name}_b vdd 0 sg13g2_inv_1")
@@ -73,8 +72,8 @@ lines.append("Cpn sense_n 0 0.5p")
 lines.append("")
 lines.append("* summing nodes held at vcm by the measuring sources")
 lines.append("Vhold hold 0 {0.75*vref}")
-lines.append("Vmp sum_p hold 0")
-lines.append("Vmn sum_n hold 0")
+lines.append("Vmp sense_p hold 0")
+lines.append("Vmn sense_n hold 0")
 lines.append("")
 lines.append("* differential charge into the sources, 1 V per pC")
 lines.append("Fqp 0 qd Vmp 1")
@@ -85,28 +84,32 @@ lines.append("")
 lines.append("* devices under test")
 sel = lambda s: " ".join(f"sel_{s}{g}" for g in range(6))
 bp = lambda s: " ".join(f"bp_{s}{g}" for g in range(6))
-lines.append("Xexc mass sense_p sense_n sum_p sum_n vref vcm phi1 phi1d phi2 phi2d vdd 0 excitation")
+lines.append("Xexc mass sense_p sense_n vref vcm phi1d phi2d vdd 0 excitation")
 lines.append(f"Xarray sense_p sense_n {bp('p')} {bp('n')} 0 cal_array")
 lines.append(f"Xswitch {bp('p')} {bp('n')} sense_p sense_n mass {sel('p')} {sel('n')} vdd 0 cal_switches")
 lines.append("")
-t_stop = CYCLES + 0.5
+t_stop = CYCLES
 first = WARMUP
 lines += f""".control
 save v(qd) v(vref_src)
 tran 10n {t_stop:g}u
 linearize v(qd) v(vref_src)
 
-* charge at the end of every phase 1, sample j at j + 0.45 us
-let samples = vector({CYCLES + 1})
+* charge at the end of every phase 1 and phase 2, cycle j at j + 0.45 us and j + 0.95 us
+* The sources hold the summing nodes through both phases, so the charge of a code change in
+* phase 1 reaches them too. Only the mass step of phase 2 is counted.
+let phase1_end = vector({CYCLES})
+let phase2_end = vector({CYCLES})
 let j = 0
-while j < {CYCLES + 1}
-  let samples[j] = v(qd)[100*j + 45]
+while j < {CYCLES}
+  let phase1_end[j] = v(qd)[100*j + 45]
+  let phase2_end[j] = v(qd)[100*j + 95]
   let j = j + 1
 end
 
 * equivalent capacitance per cycle in fF, charge over the nominal step
 let step_v = vecmax(v(vref_src))
-let cycle_ff = (samples[1,{CYCLES}] - samples[0,{CYCLES - 1}]) * 1000 / step_v
+let cycle_ff = (phase2_end - phase1_end) * 1000 / step_v
 let ceq_n = cycle_ff[{first},{first + 31}] - cycle_ff[{first}]
 let ceq_n = -ceq_n
 let ceq_p = cycle_ff[{first + 32},{first + 63}] - cycle_ff[{first + 32}]

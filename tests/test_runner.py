@@ -1,3 +1,5 @@
+import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -6,81 +8,219 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import runner  # noqa: E402
 
+VDD = 1.2
+
 
 def test_figures_are_parsed_from_a_log():
     text = "No. of Data Rows : 12\noffset_v = -0.0123\nsample              =  1.0e-01\nscale = 11.9\n"
     figures = runner.parse_figures(text)
-    assert figures["offset_v"] == pytest.approx(-0.0123)
-    assert figures["scale"] == pytest.approx(11.9)
+    assert figures == {"offset_v": pytest.approx(-0.0123), "scale": pytest.approx(11.9)}
 
 
-@pytest.mark.parametrize("text", ["offset_v = abc\n", "offset_v = nan\n", "offset_v = inf\n"])
+@pytest.mark.parametrize("text", ["offset_v = abc\n", "offset_v = nan\n", "offset_v = inf\n", "offset_v = 1.2.3\n"])
 def test_garbled_figure_fails(text):
     with pytest.raises(runner.BenchError):
         runner.parse_figures(text)
 
 
+def test_required_figures_in_order():
+    assert runner.require({"scale": 12.0, "offset_v": 0.1}, ["offset_v", "scale"], "pair0") == [0.1, 12.0]
+
+
 def test_missing_figure_fails():
-    with pytest.raises(runner.BenchError):
-        runner.require({"offset_v": 0.1}, ["offset_v", "signal_v"], "step")
+    with pytest.raises(runner.BenchError, match="signal_v"):
+        runner.require({"offset_v": 0.1}, ["offset_v", "signal_v"], "pair0")
 
 
-def test_duty_on_the_line_has_no_error():
-    # 12 mV/fF, code step of -111.6 mV (one 9.3 fF unit)
-    averages = [0.0558 - 0.1116 * d / 16 for d in (0, 4, 8, 12, 16)]
-    assert max(runner.duty_errors(averages, 12.0)) == pytest.approx(0, abs=1e-9)
+# duty errors
+
+def line(start, step, duties):
+    return [start] + [start + step * duty / 16 for duty in duties] + [start + step]
 
 
-def test_duty_error_in_ff():
+@pytest.mark.parametrize("duties", [(4, 8, 12), (1, 8)])
+def test_duty_on_the_line_has_no_error(duties):
+    # 12 mV/fF, one 9.3 fF unit is a step of -111.6 mV
+    errors = runner.duty_errors(line(0.0558, -0.1116, duties), duties, 12.0)
+    assert errors == pytest.approx([0.0] * len(duties), abs=1e-9)
+
+
+@pytest.mark.parametrize("offset", [0.006, -0.006])
+def test_duty_error_in_ff(offset):
     # duty 8 sits 6 mV off the line: 0.5 fF at 12 mV/fF, 1 fF at 6 mV/fF
-    averages = [0.0, -0.25, -0.5 + 0.006, -0.75, -1.0]
-    assert runner.duty_errors(averages, 12.0) == pytest.approx([0, 0.5, 0])
-    assert runner.duty_errors(averages, 6.0) == pytest.approx([0, 1.0, 0])
+    averages = line(0.0, -1.0, (4, 8, 12))
+    averages[2] += offset
+    assert runner.duty_errors(averages, (4, 8, 12), 12.0) == pytest.approx([0, 0.5, 0], abs=1e-9)
+    assert runner.duty_errors(averages, (4, 8, 12), 6.0) == pytest.approx([0, 1.0, 0], abs=1e-9)
 
 
-def test_worst_duty_error_in_either_order():
-    first = runner.duty_errors([0.0, -0.25 + 0.012, -0.5, -0.75, -1.0], 12.0)
-    second = runner.duty_errors([0.0, -0.25, -0.5, -0.75 - 0.003, -1.0], 12.0)
-    assert max(first + second) == pytest.approx(1.0)
-    assert max(second + first) == pytest.approx(1.0)
+def test_duty_error_of_the_single_duty_pair():
+    # c = 7: duty 1 on a rising line of 111.6 mV sits at 6.975 mV, here 2.4 mV above it
+    averages = [0.0, 0.1116 / 16 + 0.0024, 0.0558, 0.1116]
+    assert runner.duty_errors(averages, (1, 8), 12.0) == pytest.approx([0.2, 0.0], abs=1e-9)
 
 
-@pytest.mark.parametrize("averages,scale", [([0.0] * 4, 12.0), ([0.0] * 5, 0.0), ([0.0] * 5, -12.0)])
-def test_bad_pair_fails(averages, scale):
+def test_line_runs_from_duty_zero_to_the_next_code():
+    # a line drawn the wrong way round would put duty 4 of this -1 V step 0.5 V away
+    averages = [0.2, 0.2 - 0.25, 0.2 - 0.5, 0.2 - 0.75, 0.2 - 1.0]
+    assert runner.duty_errors(averages, (4, 8, 12), 10.0) == pytest.approx([0, 0, 0], abs=1e-9)
+    shifted = [0.2, 0.2 - 0.25, 0.2 - 0.5, 0.2 - 0.75 + 0.01, 0.2 - 1.0]
+    assert runner.duty_errors(shifted, (4, 8, 12), 10.0) == pytest.approx([0, 0, 1.0], abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_duty_error_in_either_order(order):
+    first = runner.duty_errors([0.0, -0.25 + 0.012, -0.5, -0.75, -1.0], (4, 8, 12), 12.0)
+    second = runner.duty_errors([0.0, -0.0625, -0.5 - 0.003, -1.0], (1, 8), 12.0)
+    assert first == pytest.approx([1.0, 0, 0], abs=1e-9)
+    assert second == pytest.approx([0, 0.25], abs=1e-9)
+    pairs = [first, second] if order == 0 else [second, first]
+    worst = 0.0
+    for errors in pairs:
+        worst = max(worst, *errors)
+    assert worst == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("averages,duties,scale", [
+    ([0.0] * 4, (4, 8, 12), 12.0),
+    ([0.0] * 5, (1, 8), 12.0),
+    ([0.0] * 5, (4, 8, 12), 0.0),
+    ([0.0] * 5, (4, 8, 12), -12.0),
+])
+def test_bad_pair_fails(averages, duties, scale):
     with pytest.raises(runner.BenchError):
-        runner.duty_errors(averages, scale)
+        runner.duty_errors(averages, duties, scale)
 
 
-def test_code_follows_the_sign_of_the_offset():
-    # +2 units of residual (223 mV) needs two more units, -2 units two fewer
-    assert runner.corrected_code(26, 0.2232) == 28
-    assert runner.corrected_code(26, -0.2232) == 24
-    assert runner.corrected_code(26, 0.0) == 26
+# settings and stimulus
+
+def test_settings_of_a_pair():
+    assert runner.pair_settings(7, (1, 8)) == [(7, 0, 0), (7, 1, 0), (7, 8, 0), (8, 0, 0), (7, 0, 30)]
+    assert runner.pair_settings(30, (4,)) == [(30, 0, 0), (30, 4, 0), (31, 0, 0), (30, 0, 30)]
 
 
-def test_code_is_clipped_to_the_array():
-    assert runner.corrected_code(26, 1.0) == 31
-    assert runner.corrected_code(3, -1.0) == 0
-
-
-def test_settling_error():
-    assert runner.settling_error_pct(0.0, 0.3582, 0.36) == pytest.approx(0.5)
-    assert runner.settling_error_pct(0.01, 0.3582 + 0.01, 0.37) == pytest.approx(0.5)
-    assert runner.settling_error_pct(0.0, -0.3582, -0.36) == pytest.approx(0.5)
+@pytest.mark.parametrize("code,duties", [(31, (4, 8, 12)), (-1, (4, 8, 12)), (3, (0, 8)), (3, (4, 16))])
+def test_bad_settings_fail(code, duties):
     with pytest.raises(runner.BenchError):
-        runner.settling_error_pct(0.2, 0.2, 0.2)
+        runner.pair_settings(code, duties)
 
+
+def level_at(source, t_us):
+    points = re.fullmatch(r"pwl\((.*)\)", source).group(1).replace("{vdd}", str(VDD)).split()
+    times = [float(point.rstrip("u")) for point in points[0::2]]
+    values = [float(point) for point in points[1::2]]
+    value = values[0]
+    for time, level in zip(times, values):
+        if time <= t_us:
+            value = level
+    return value
+
+
+def sources(lines):
+    table = {}
+    for text in lines:
+        name, _, _, value = text.split(" ", 3)
+        table[name] = value
+    return table
+
+
+def decoded(table, t_us):
+    def bits(prefix, count):
+        total = 0
+        for bit in range(count):
+            value = table[f"{prefix}{bit}"]
+            level = level_at(value, t_us) if value.startswith("pwl") else float(value.replace("{vdd}", str(VDD)))
+            assert level in (0.0, VDD)
+            total += (level == VDD) << bit
+        return total
+    return bits("Vcode", 5), bits("Vduty", 4), level_at(table["Vsignal"], t_us)
+
+
+# settings change at 24.1, 41.1, 58.1, 75.1 and 92.1 us
+@pytest.mark.parametrize("code,sign,duties,expected,stop", [
+    (7, 0, (1, 8), {10: (7, 0, 0), 30: (7, 1, 0), 50: (7, 8, 0), 70: (8, 0, 0), 80: (7, 0, 30)}, 81),
+    (15, 1, (4, 8, 12), {10: (15, 0, 0), 30: (15, 4, 0), 50: (15, 8, 0), 70: (15, 12, 0), 90: (16, 0, 0),
+                         97: (15, 0, 30)}, 98),
+])
+def test_stimulus_holds_each_setting(code, sign, duties, expected, stop):
+    lines, stop_us = runner.stimulus(code, sign, duties)
+    assert stop_us == stop
+    table = sources(lines)
+    assert sorted(table) == sorted([f"Vcode{bit}" for bit in range(6)] + [f"Vduty{bit}" for bit in range(4)] + ["Vsignal"])
+    assert table["Vcode5"] == ("{vdd}" if sign else "0")
+    for t_us, setting in expected.items():
+        assert decoded(table, t_us) == setting, f"at {t_us} us"
+
+
+def test_stimulus_of_the_single_duty_pair():
+    lines, _ = runner.stimulus(7, 0, (1, 8))
+    table = sources(lines)
+    assert table["Vcode0"] == "pwl(0 {vdd} 58.1u {vdd} 58.11u 0 75.1u 0 75.11u {vdd})"
+    assert table["Vcode3"] == "pwl(0 0 58.1u 0 58.11u {vdd} 75.1u {vdd} 75.11u 0)"
+    assert table["Vcode4"] == "pwl(0 0)"
+    assert table["Vduty0"] == "pwl(0 0 24.1u 0 24.11u {vdd} 41.1u {vdd} 41.11u 0)"
+    assert table["Vduty3"] == "pwl(0 0 41.1u 0 41.11u {vdd} 58.1u {vdd} 58.11u 0)"
+    assert table["Vsignal"] == "pwl(0 0 75.1u 0 75.11u 30)"
+    assert lines[0].startswith("Vcode0 code_in0 0 ")
+    assert "Vsignal signal_ff 0 pwl(0 0 75.1u 0 75.11u 30)" in lines
+
+
+# pass deck
 
 def test_pass_deck_puts_parameters_after_the_netlist(tmp_path):
     body = tmp_path / "body.sp"
     body.write_text("title line\n.include $ROOT/benches/fixture.inc\n.end\n")
-    deck = runner.pass_deck(body, {"code_magnitude": 26}, 14, "/h.spice", "/n.spice", root=Path("/project"))
+    deck = runner.pass_deck(body, {"mismatch_ff": "65.1000"}, {"stop": "81e-6", "settings": 4},
+                            ["Vsignal signal_ff 0 0"], "/h.spice", "/n.spice", root=Path("/project"))
     lines = deck.splitlines()
     assert lines[0] == "title line"
-    assert lines.index(".include /h.spice") < lines.index(".include /n.spice") < lines.index(".param code_magnitude = 26")
-    assert "set stop = 14e-6" in lines
-    assert ".include /project/benches/fixture.inc" in lines
+    assert lines.index(".include /h.spice") < lines.index(".include /n.spice") < lines.index(".param mismatch_ff = 65.1000")
+    assert lines.index(".param mismatch_ff = 65.1000") < lines.index("Vsignal signal_ff 0 0")
+    control = lines.index(".control")
+    assert lines[control:control + 4] == [".control", "set stop = 81e-6", "set settings = 4", ".endc"]
+    assert lines.index("Vsignal signal_ff 0 0") < control < lines.index(".include /project/benches/fixture.inc")
+    assert lines[-1] == ".end"
+    assert "$ROOT" not in deck
+
+
+# passes on ngspice, one at a time
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+
+DECK = """{title}
+V1 a 0 {volts}
+R1 a 0 1k
+.control
+op
+let volts = v(a)
+echo "level_v = $&volts"
+{tail}
+.endc
+.end
+"""
+
+
+@needs_ngspice
+def test_passes_return_their_logs_in_order(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(runner, "spiceinit", lambda: "set num_threads=1\n")
+    decks = [(f"level{k}", DECK.format(title=f"level {k}", volts=volts, tail=""))
+             for k, volts in enumerate((0.25, 0.75))]
+    logs = runner.run_passes(decks, parallel=1)
+    assert [runner.parse_figures(text)["level_v"] for text in logs] == [0.25, 0.75]
+    assert (tmp_path / "level1.log").exists()
+
+
+@needs_ngspice
+def test_failing_pass_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(runner, "spiceinit", lambda: "set num_threads=1\n")
+    decks = [("good", DECK.format(title="good", volts=0.5, tail="")),
+             ("bad", DECK.format(title="bad", volts=0.5, tail="quit 1"))]
+    with pytest.raises(runner.BenchError, match="bad"):
+        runner.run_passes(decks, parallel=1)
 
 
 def test_unknown_bench_is_refused():
     assert runner.main(["nothing"]) == 2
+    assert runner.main(["readout"]) == 2

@@ -39,6 +39,31 @@ def test_known_waveforms(tmp_path):
     assert figures["out_n_min_v"] == pytest.approx(0.276, abs=1e-4)
 
 
+def test_window_is_read_100ns_after_the_last_strobe(tmp_path):
+    # the window value arrives at 185.15 us instead, after the read at 185.105 us
+    text = CASE.read_text().replace("185.05u", "185.15u").replace("185.06u", "185.16u")
+    code, figures = run(text, tmp_path)
+    assert code == 0
+    assert figures["window_residual_ff"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_nine_strobes_fail(tmp_path):
+    text = CASE.read_text().replace(" 185u 0 185.01u 1.2 185.91u 1.2 185.92u 0)", ")")
+    assert text != CASE.read_text()
+    code, figures = run(text, tmp_path)
+    assert code != 0
+    assert "window_residual_ff" not in figures
+    assert "residual_offset_ff" not in figures
+
+
+def test_eleven_strobes_fail(tmp_path):
+    text = CASE.read_text().replace(" 185.92u 0)", " 185.92u 0 195u 0 195.01u 1.2 195.5u 1.2 195.51u 0)")
+    assert text != CASE.read_text()
+    code, figures = run(text, tmp_path)
+    assert code != 0
+    assert "window_residual_ff" not in figures
+
+
 def test_sign_and_flag_low(tmp_path):
     text = CASE.read_text().replace("Vcode5 code5 0 1.2", "Vcode5 code5 0 0").replace("Vrange out_of_range 0 0", "Vrange out_of_range 0 1.2")
     _, figures = run(text, tmp_path)
