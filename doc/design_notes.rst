@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut at the typical corner, with its cause
-and the fix that was kept. Figures are from schematic simulations (``signoff sim`` at the corner
-named).
+Each entry is a failure met while building the readout, with its cause and the fix that was
+kept. The entries under the first four headings were met in the first cut, those under "Third
+version of the front end" while moving to correlated double sampling. Figures are from schematic
+simulations (``signoff sim`` at the corner named).
 
 OTA
 ---
@@ -147,3 +148,37 @@ Simulation time
    the readout passes keep Gear. The status
    outputs of the logic (code, duty, done, out of range) no longer pass through kit buffers,
    since they reach only the testbench.
+
+Third version of the front end
+------------------------------
+
+Plate drivers fighting each other
+   The NMOS plate drivers took their gates from a chain of three inverters after the phase, so
+   they were on in the same phase as the PMOS drivers. The mass reached only 0.16 V in phase 2
+   and a unit moved 2.4 fF instead of 9.3 fF. ``steps`` showed it at once (a range of 74 fF at
+   typical). The NMOS gates now come one inverter after the PMOS gates, which keeps the rising
+   plate first on both edges, and ``steps`` reads 9.31 fF for every step and 289 fF of range.
+
+Clock edges through delay chains
+   Each non-overlap delay of the first cut was a chain of delay cells, and every cell added a
+   sharp edge of its own to each clock edge. The phase generator now delays each phase with an
+   rppd and cap_cmim RC node that drives only the other phase's NOR gate, and the plates follow
+   the phases through one or two inverters.
+
+Strobe racing the hold latch
+   The hold latch was transparent while ``clk`` was low, and the strobe, which is a late copy
+   of ``clk`` gated by the held value, could still be high when the latch opened on a new
+   ``hold``. A 30 us run at typical showed one decision flipped by the glitch. The latch is now
+   transparent only while both ``clk`` and its late copy are low.
+
+Noise estimate per sample
+   The first cut integrated the summing-node gate current on the feedback capacitor from 1 Hz.
+   ``noise`` now freezes each phase for its own ``.noise`` run and combines the OTA's
+   input-referred spectrum through the sample's transfer with the two sampled variances, folded
+   into the band (``benches/noise_estimate.py``). It estimates 0.062 fF at typical, 0.064 fF at
+   slow_cold and 0.063 fF at fast_hot, led by the phase-1 sample.
+
+Settling with the whole summing node
+   With the stators on the OTA inputs each summing node carries about 2.3 pF, and the readout's
+   closed-loop time constant is 72 ns at typical (0.47% at 400 ns against 0.5%). The row is set
+   at slow_cold, where the colder input pair has more gm/ID, and reads 0.15% there.

@@ -1,10 +1,12 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before any design work by reviewers who had only the specification and
-the plan, and who worked concrete cases through it by hand. Each fault below was shown with a
-failing case. The plan was fixed, and the table names the test or run that now covers each
-case. Entries marked "not built yet" name a part that is still on ``signoff/pending``.
+The plan was reviewed twice. Before any design work, reviewers who had only the specification
+and the plan worked concrete cases through it by hand (F1 to F6, R1 and R2). After the first cut,
+its netlist was read and its whole-circuit runs were profiled, which gave F7 to F14 and the third
+version of the plan with correlated double sampling. Each fault below was shown with a failing
+case. The table names the test or run that now covers each case. Entries marked "not built yet"
+name a part that is still on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +40,7 @@ case. Entries marked "not built yet" name a part that is still on ``signoff/pend
        change in phase 1, so no array charge reached the summing nodes.
      - high
      - Selected units follow ``mass``, which carries the step. ``trim_ctrl`` is clocked by
-       ``phi1d``, so the select lines change inside phase 1.
+       ``lclk``, which rises at the start of phase 1, so the select lines change inside phase 1.
      - ``steps`` (every code moves the injected charge by one step) and ``codes``
        (duty_transfer).
    * - F4
@@ -77,3 +79,72 @@ case. Entries marked "not built yet" name a part that is still on ``signoff/pend
      - ``readout`` runs with 240 fF of mismatch at its trim code (corrected in a first pass for
        the corner's unit capacitance) and sets the signal so the settled step is 360 mV.
      - Locked row settling, ``readout`` bench.
+   * - F7
+     - With the sense nodes reset to ``vcm``, the OTA's flicker noise reaches the output at the
+       noise gain of about 40. The first cut measured 0.9 fF of OTA flicker against the 0.2 fF
+       row, and no sizing of the input pair brings it below about 0.86 fF.
+     - high
+     - Correlated double sampling on the sensor capacitance. The stators sit on the OTA inputs,
+       S_u puts the OTA in unity gain in phase 1, and the ``fb`` plates of the feedback
+       capacitors float in the phase 1 of a window (S_o open). Offset and flicker reach the
+       output at gain 1.
+     - ``noise`` row at every corner with its parts printed, the ``trim`` rows. The stretch row
+       offset_drift is not built yet.
+   * - F8
+     - The frozen phase-2 ``.noise`` integrated the shot noise of the summing-node gate current
+       on 50 fF from 1 Hz (1.9 fF of the first cut's 2.11 fF), although the real node is reset
+       every cycle, and it left out the noise sampled at the end of phase 1.
+     - high
+     - Two ``.noise`` runs, phase 1 frozen with S_u at its real on-resistance and phase 2
+       frozen. The OTA's input-referred spectrum goes through the sample's transfer from 1 Hz to
+       10 kHz, and both sampled variances fold into the band with a share of 1/50. Each part
+       is printed and the sum is called an estimate.
+     - ``noise`` (``benches/noise_estimate.py``) and ``tests/test_noise_estimate.py`` with white
+       and 1/f spectra in both orders of the two parts.
+   * - F9
+     - With a free-running logic clock the averaging count reaches 0 in the decision cycle, so
+       for a duty of 1 or more the array steps from c to c + 1 while the integrator holds. At
+       c = 7, 15 or 23 that moves 8 bottom plates onto the held mass, 1.2 to 1.7 fF of error.
+     - high
+     - ``trim_ctrl`` holds the averaging counter and the select lines through the decision
+       cycle, and the phase generator latches ``hold`` at the ``clk`` edge.
+     - ``codes`` pair at c = 7 with d = 1 (duty_transfer). The logic bench case is not built
+       yet.
+   * - F10
+     - With CDS the OTA offset reaches the output at gain 1 in both modes, while the charge gives
+       38.4 mV/fF in a window and 12 mV/fF in readout, so the window's null leaves 0.69 Vos in
+       readout (0.057 fF per mV).
+     - medium
+     - The residual budget carries 0.26 fF for it, with an OTA offset target of sigma at most
+       1.5 mV (large-area folding sinks and loads).
+     - ``trim`` prints the last window's residual beside the readout residual. The OTA offset
+       from a mismatch run and the model's offset term are not built yet.
+   * - F11
+     - The feedback factor was taken from 1.85 pF per summing node, while OTA gates, switches and
+       bus make about 2.3 pF. At the old gm floor 400 ns left 0.8 to 1.1% of settling error.
+     - medium
+     - The budget uses 2.3 pF: beta of 0.021 and 0.098, gm at least 0.48 mS.
+     - ``readout`` settling with 240 fF at its trim code, ``loop`` crossovers printed.
+   * - F12
+     - At slow_cold and 1.08 V both devices of the S_o transmission gate are weak near
+       mid-swing, and a 60 kohm S_o would cost about 30 degrees of the calibration loop.
+     - medium
+     - S_o at most 10 kohm and S_u at most 5 kohm across 0.19 to 0.71 V at slow_cold and 1.08 V.
+     - Own rows s_o_resistance and s_u_resistance from the DC sweep of ``switches``, and
+       ``loop`` at slow_cold with S_o in the path.
+   * - F13
+     - The first cut's whole-circuit transient cost 10.5 s of CPU a simulated microsecond, so a
+       trim run took more than 40 CPU-minutes and the sign-off more than 700.
+     - high
+     - Fewer cascaded stages between ``clk`` and the plates, fewer instances, the XSPICE
+       transient tolerance raised back once its timestep failures were fixed at their cause, and
+       ``readout`` without co-simulation.
+     - ngspice's own counts printed by every whole-circuit bench (``benches/cost.py``), and the
+       sign-off's CPU in the README.
+   * - F14
+     - ``loop`` held the summing nodes on fixed sources, so the OTA had no DC loop. The held point
+       missed the transient at fast_hot and did not converge at slow_cold.
+     - high
+     - Each summing node follows the opposite output and the CMFB control node the output common
+       mode, as S_u does in phase 1.
+     - The three margin rows and the own row unity_gain_margin at every corner.

@@ -9,50 +9,84 @@ interpolates between the coarse steps. A calibration search on the part's own co
 the sign, the five-bit code and the four-bit duty.
 
 ```
-            vref 0.6 V (50 ohm)        clk 1 MHz            ibias 10 uA
-                 |                        |                     |
-        +--------+--------+         +-----+-----+               |
- mass <-| excitation      |<--------| phases    |<--+           |
-   |    | mass driver,    | phi1/2  | non-overlap|  | cal wrst  |
-   |    | replicas, sense |  d      | reset gates|  | dec       |
- sense_p| switches, vcm   |         +-----+------+  |           |
- ------>|                 |--sum_p--+-----+-----+   |           |
- sense_n|                 |--sum_n--| feedback  |   |           |
- ------>+--------+--------+         | 50f/200f  |   |           |
-   |             |                  +-----+-----+   |           |
-   |    +--------+--------+         +-----+-----+---+-----------+
-   |    | cal_array       |         | ota        |------------+---> out_p/out_n
-   |    | 2 x 31 units    |         | folded casc.|           |     ADC 0.5 pF
-   |    +--------+--------+         | SC CMFB    |            v
-   |             |                  +------------+     +------------+
-   |    +--------+--------+                            | comparator |
-   +----| cal_switches    |<---- sel_p / sel_n ---+    | preamp,    |
-        +-----------------+                       |    | StrongARM  |
-                                           +------+----+-----+------+
-                                           | trim_ctrl (SystemVerilog)|<- decision
-                                           +--------------------------+
+ vref 0.6 V (50 ohm)                                             ibias 10 uA
+      |                                                               |
+ +----v---------+  mass   +---------------+                    +------v-------+
+ | excitation   |-------->| sensor        | sense_p, sense_n   | ota          |--+--> out_p, out_n
+ | mass driver, |         | C_P, C_N      |------------------->| folded casc. |  |    (ADC 0.5 pF)
+ | replicas,    |         +---------------+   summing nodes    | SC CMFB      |  |
+ | vcm          |         +---------------+        ^   ^       +--------------+  |
+ +----^---------+         | cal_array     |--------+   |                         |
+      |  phi1, phi2       | cal_switches  |            |       +--------------+  |
+      |                   +-------^-------+            +-------| feedback     |<-+
+ +----+---------+                 | sel_p, sel_n               | 50f, 200f,   |  |
+ | phases       | az, fbc, rst2   |                            | S_u, S_o     |  |
+ | non-overlap, |-----------------|--------------------------->+--------------+  |
+ | phase-1 skip |                 |                                              |
+ |              | lclk    +-------+--------+  decision   +--------------+        |
+ |              |-------->| trim_ctrl (SV) |<------------| comparator   |<-------+
+ |              |<--------| search, dither |             | preamp,      |
+ +----^---------+  hold,  +----------------+             | StrongARM    |
+      |           cal, wrst                              +------^-------+
+     clk 1 MHz                                                  | strobe (phases)
 ```
 
 ## How it works
 
-The proof mass is the driven electrode. In phase 1 (clk high) the mass sits at 0 V and both sense
-nodes are reset to `vcm` (0.45 V, three quarters of `vref`). In phase 2 the mass steps to `vref`
-and each sense node is connected to its OTA summing node, so the differential output is
-0.6 V x (C_P - C_N) / 50 fF, which is 12 mV/fF. A replica capacitor of 0.57 pF on each sense node
-steps the other way and removes the common-mode charge of the mass step.
+The proof mass is the driven electrode, and the two stators sit directly on the OTA inputs, so
+they are the summing nodes. In phase 1 (clk high) the mass is at 0 V and switch S_u closes each
+summing node onto the opposite OTA output. The OTA is then in unity gain, and every capacitor on
+a summing node stores the OTA's own input voltage, offset and low-frequency noise included. In
+phase 2 S_u opens, the mass steps to `vref` and the charge of C_P - C_N flows onto the 50 fF
+feedback capacitors, so the differential output is 0.6 V x (C_P - C_N) / 50 fF, or 12 mV/fF.
+Because the summing nodes start phase 2 from the OTA's own input, offset and flicker noise reach
+the output at gain 1 instead of the noise gain of about 40 (correlated double sampling). A
+replica capacitor of 0.57 pF on each stator steps the other way and keeps the summing-node
+common mode nearly still.
 
 The array trims by adding capacitance to the smaller electrode. A selected unit has its bottom
 plate switched to `mass` and receives the same 0.6 V step as the sensor. An idle unit has its
-bottom plate shorted to its own sense node and holds no charge. The units are grouped as 1, 2 and
-4 units and three groups of 8, so every code step swaps at most 7 units for 8. The sign picks the
-side (sign 0 adds units to `sense_n`, for C_P > C_N).
+bottom plate shorted to its own stator and holds no charge. The units are grouped as 1, 2 and 4
+units and three groups of 8, so every code step swaps at most 7 units for 8. The sign picks the
+side (sign 0 adds units to `sense_n`, for C_P > C_N). The averaging counter of `trim_ctrl`
+counts cycles modulo 16 and selects code c + 1 while the count is below the duty d, code c
+otherwise, so the average is c + d/16 units.
 
-In a calibration window the 50 fF and 200 fF capacitors integrate 16 transfers with their resets
-held off: one reset cycle, 16 integrating cycles and one cycle in which the comparator is strobed
-while the OTA holds its output. The search takes ten windows (180 us): the sign at code 0, five
-coarse bits, then four duty bits between codes c and c + 1. Each bit is kept while the residual
-stays on the side it started from. When the coarse search ends at code 31 the duty search is
-skipped and `out_of_range` is raised.
+### Modes
+
+| mode | feedback | S_o (`fb` to output) | reset of the feedback capacitors |
+|---|---|---|---|
+| readout | 50 fF | closed | every phase 1, through S_u and S_o |
+| calibration window | 50 fF + 200 fF | open in phase 1, so `fb` floats and keeps its charge | once, in the reset cycle (`wrst`) |
+
+A calibration window is 18 cycles: one reset cycle, 16 integrating cycles and one decision
+cycle. One cycle ahead of the decision cycle `trim_ctrl` raises `hold`. The phase generator
+latches it at the `clk` edge and skips phase 1, so the integrator holds its output while the
+comparator is strobed. The array and the averaging counter do not change on that edge. The
+logic runs on `lclk`, a free-running clock that rises at the start of phase 1, or with the strobe
+where phase 1 is skipped, so the select lines always change while the OTA sits in unity gain or
+holds.
+
+The search takes ten windows (180 us): the sign at code 0, five coarse bits, then four duty bits
+between codes c and c + 1. Each bit is kept while the residual stays on the side it started from.
+When the coarse search ends at code 31 the duty search is skipped and `out_of_range` is raised.
+
+## Cells
+
+Every leaf cell is a hand-written SPICE subcircuit in `cells/`. The two top levels only wire
+leaves: `semicap_trim_analog` holds the analog cells and the phase generator, and `semicap_trim`
+adds the calibration logic.
+
+| cell | ports | contents |
+|---|---|---|
+| `excitation` | mass sense_p sense_n vref vcm phi1 phi2 vdd vss | mass and replica plate drivers, 0.57 pF replicas, `vcm` divider, `vref` and `vcm` decoupling |
+| `cal_array` | sense_p sense_n bp_p0..5 bp_n0..5 vss | 2 x 31 cap_cmim units of 9.3 fF in groups of 1, 2, 4, 8, 8, 8 |
+| `cal_switches` | bp_p0..5 bp_n0..5 sense_p sense_n mass sel_p0..5 sel_n0..5 vdd vss | per group, a gate from the bottom plate to `mass` and a short to its own stator |
+| `ota` | inp inn outp outn vcm ibias phi1 phi2 vdd vss | PMOS-input folded cascode with gain-boosted NMOS cascodes and switched-capacitor CMFB |
+| `feedback` | sense_p sense_n out_p out_n vcm az fbc cal rst2 vdd vss | 50 fF and 200 fF feedback, S_u (T-switch), S_o (transmission gate with dummies), connect and reset switches of the 200 fF |
+| `comparator` | inp inn strobe out vdd vss | PMOS preamplifier and StrongARM latch with a set-reset output |
+| `phases` | clk hold cal wrst phi1 phi2 az fbc rst2 strobe lclk vdd vss | non-overlapping phases with the phase-1 skip, switch controls, strobe and `lclk` |
+| `trim_ctrl_cosim` | clk rst_n start decision load code_in0..5 duty_in0..3, sel_p0..5 sel_n0..5 cal wrst hold done out_of_range code0..5 duty0..3 vdd vss | `rtl/trim_ctrl.sv` in Icarus through d_cosim, with kit buffers on the lines that reach switches |
 
 ## Results
 
