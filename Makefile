@@ -3,7 +3,7 @@ CONFIG := signoff/semicap_trim.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all build test trim signoff results figures clean
+.PHONY: all build test trim signoff results cpu figures clean
 
 all: build
 
@@ -42,6 +42,10 @@ signoff: build
 # README results table from the last sign-off run
 results: $(PYTHON)
 	$(PYTHON) scripts/readme_results.py
+
+# README CPU table from the same run; RUN_NOTE names the run
+cpu: $(PYTHON)
+	$(PYTHON) scripts/cpu_table.py --note "$(RUN_NOTE)"
 
 clean:
 	rm -rf build

@@ -93,5 +93,8 @@ echo "phase_margin_cm_deg = $margin_cm"
 echo "crossover_cm_mhz = $crossing_cm"
 echo "phase_margin_unity_deg = $margin_unity"
 echo "crossover_unity_mhz = $crossing_unity"
+
+* simulator time of the run, for the README
+rusage totaltime
 .endc
 .end

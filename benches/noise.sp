@@ -68,5 +68,8 @@ echo "scale_factor_mv_per_ff = $scale_value" > noise_scale.txt
 echo "scale_factor_mv_per_ff = $scale_value"
 echo "hold_error_phase1_mv = $error_phase1"
 echo "hold_error_phase2_mv = $error_phase2"
+
+* simulator time of the run, for the README
+rusage totaltime
 .endc
 .end

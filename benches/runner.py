@@ -75,11 +75,11 @@ def change_us(index):
     return FIRST_CYCLE + SETTING_CYCLES * index - 1 + 0.1
 
 
-def pwl(values):
+def pwl(values, delay_us=0):
     points = [f"0 {values[0]}"]
     for index in range(1, len(values)):
         if values[index] != values[index - 1]:
-            t = change_us(index)
+            t = change_us(index) + delay_us
             points.append(f"{t:g}u {values[index - 1]} {t + 0.01:g}u {values[index]}")
     return "pwl(" + " ".join(points) + ")"
 
@@ -94,7 +94,9 @@ def stimulus(code, sign, duties):
     lines.append(f"Vcode5 code_in5 0 {level(sign)}")
     for bit in range(4):
         lines.append(f"Vduty{bit} duty_in{bit} 0 " + pwl([level(d >> bit & 1) for _, d, _ in settings]))
-    lines.append("Vsignal signal_ff 0 " + pwl([signal for _, _, signal in settings]))
+    # A code reaches the array one clock after its input changes, through the logic's register,
+    # while the signal acts at once, so the signal moves one cycle later than the code.
+    lines.append("Vsignal signal_ff 0 " + pwl([signal for _, _, signal in settings], delay_us=1))
     last = len(settings) - 1
     stop_us = FIRST_CYCLE + SETTING_CYCLES * last + 1 + STEP_CYCLES
     return lines, stop_us

@@ -1,6 +1,6 @@
 semicap-trim start-up: supply ramp with the clock running, output common mode 10 us after the ramp
 .include $ROOT/benches/fixture.inc
-.option method=trap
+.option method=gear
 .param mismatch_ff = 0
 
 Xdut mass sense_p sense_n out_p out_n vref ibias clk

@@ -32,5 +32,8 @@ let s_o_kohm = 1e-3/abs(i(vmeter_o))/1e3
 let s_u_kohm = 1e-3/abs(i(vmeter_u))/1e3
 let sweep = v(level)
 .include $ROOT/benches/switch_worst.inc
+
+* simulator time of the run, for the README
+rusage totaltime
 .endc
 .end

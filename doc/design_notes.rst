@@ -182,3 +182,27 @@ Settling with the whole summing node
    With the stators on the OTA inputs each summing node carries about 2.3 pF, and the readout's
    closed-loop time constant is 72 ns at typical (0.47% at 400 ns against 0.5%). The row is set
    at slow_cold, where the colder input pair has more gm/ID, and reads 0.15% there.
+
+Whole-circuit transient settings
+   Each setting was tried on the whole trim at typical with +200 fF (234 us), or until it
+   stopped. Gear integration with the 100 ns step limit stopped with a timestep too small at a
+   clock edge at every transient tolerance tried: at 51 us with ``xtrtol`` 7, at 39 us with 3 and
+   at 56 us with 1, and also with ``rshunt`` and with KLU. The trapezoidal rule with the 100 ns
+   limit stopped at 36 us. The trapezoidal rule at ``xtrtol`` 7 and a 20 ns limit ran through,
+   but rang after the edges and ended on code 22 with 5.1 fF left, so it is not used. Gear at
+   ``xtrtol`` 7 with the 20 ns limit ran through and agrees with the trapezoidal rule at
+   trtol 1 (code 21, duty 7, 0.136 against 0.134 fF, window 0.469 against 0.456 fF) in 974 s
+   of CPU instead of 1119 s. The whole-circuit benches use it.
+
+Decoupling on ``vref``
+   Many of the stopped transients named ``vref``, which was a node of about 10 ps behind the
+   50 ohm source. A 10 pF cap_cmim now decouples it inside ``excitation``. It did not cure the
+   stops, which follow the 100 ns step limit, but it keeps the 1 mA plate-driver pulses off the
+   reference pin.
+
+Signal one cycle early in ``codes``
+   The pair runs moved the signal source and the code inputs at the same instant. A code reaches
+   the array only at the next ``lclk`` edge, through the logic's register, while the signal acts
+   at once, so the average of code c + 1 took in one cycle of the 30 fF step. For the pair at
+   c = 3 it sat 1.9 fF away from the line through the duty averages. The signal now moves one
+   cycle after the code.

@@ -40,7 +40,7 @@ name a part that is still on ``signoff/pending``.
        change in phase 1, so no array charge reached the summing nodes.
      - high
      - Selected units follow ``mass``, which carries the step. ``trim_ctrl`` is clocked by
-       ``lclk``, which rises at the start of phase 1, so the select lines change inside phase 1.
+       ``lclk``, which rises about 25 ns into phase 1, so the select lines change inside phase 1.
      - ``steps`` (every code moves the injected charge by one step) and ``codes``
        (duty_transfer).
    * - F4

@@ -2,7 +2,7 @@
 // In readout it drives the array with the sign, code and duty in force, dithering between codes c and c + 1
 // over a free-running count of 16 cycles. A rising start runs the search: one 18-cycle window at code 0 picks
 // the sign, five windows set the coarse bits and four windows the duty, each kept while the comparator still
-// sees the residual on the side it started from. Every output is a register clocked by lclk, the start of
+// sees the residual on the side it started from. Every output is a register clocked by lclk, early in
 // phase 1, so the select lines move while the OTA sits in unity gain. The last cycle of a window is a
 // decision cycle: hold asks the phase generator one cycle ahead to skip its phase 1, and the array and the
 // averaging count stay as they are through it, so nothing reaches the held integrator.

@@ -160,9 +160,19 @@ def test_stimulus_of_the_single_duty_pair():
     assert table["Vcode4"] == "pwl(0 0)"
     assert table["Vduty0"] == "pwl(0 0 24.1u 0 24.11u {vdd} 41.1u {vdd} 41.11u 0)"
     assert table["Vduty3"] == "pwl(0 0 41.1u 0 41.11u {vdd} 58.1u {vdd} 58.11u 0)"
-    assert table["Vsignal"] == "pwl(0 0 75.1u 0 75.11u 30)"
+    assert table["Vsignal"] == "pwl(0 0 76.1u 0 76.11u 30)"
     assert lines[0].startswith("Vcode0 code_in0 0 ")
-    assert "Vsignal signal_ff 0 pwl(0 0 75.1u 0 75.11u 30)" in lines
+    assert "Vsignal signal_ff 0 pwl(0 0 76.1u 0 76.11u 30)" in lines
+
+
+def test_signal_lags_the_code_by_one_cycle():
+    # the code reaches the array one clock after its input changes, the signal at once
+    lines, _ = runner.stimulus(15, 1, (4, 8, 12))
+    table = sources(lines)
+    last_code_change = float(table["Vcode4"].split()[-2].rstrip("u"))
+    signal_change = float(table["Vsignal"].split()[-2].rstrip("u"))
+    assert last_code_change == pytest.approx(92.11)
+    assert signal_change == pytest.approx(last_code_change + 1)
 
 
 # pass deck

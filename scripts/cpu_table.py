@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Rewrites the README's CPU table from the runs of the last whole sign-off run."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BEGIN = "<!-- cpu begin -->"
+END = "<!-- cpu end -->"
+
+# whole-circuit runs print benches/cost.py's sum, every other deck ngspice's own analysis time
+COST = re.compile(r"^\s*cost_cpu_s\s*=\s*(\S+)\s*$", re.M)
+ANALYSIS = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)\s*$", re.M)
+
+
+class TableError(ValueError):
+    pass
+
+
+def seconds(text, where):
+    if not math.isfinite(value := float(text)) or value <= 0:
+        raise TableError(f"{where}: CPU time {text}")
+    return value
+
+
+def run_cpu_s(folder):
+    """CPU seconds of one run folder of a bench."""
+    for name in ("post.log", "command.log"):
+        log = folder / name
+        if log.is_file():
+            found = COST.findall(log.read_text(errors="replace"))
+            if found:
+                try:
+                    return seconds(found[-1], log)
+                except ValueError as error:
+                    raise TableError(f"{log}: {error}") from error
+    log = folder / "run.log"
+    if not log.is_file():
+        raise TableError(f"{folder}: no run.log")
+    found = ANALYSIS.findall(log.read_text(errors="replace"))
+    if not found:
+        raise TableError(f"{log}: no CPU time")
+    try:
+        return seconds(found[-1], log)
+    except ValueError as error:
+        raise TableError(f"{log}: {error}") from error
+
+
+def collect(spec):
+    """{bench: [CPU seconds of each run]} from a sign-off run's spec folder."""
+    benches = {}
+    for bench in sorted(path for path in Path(spec).iterdir() if path.is_dir()):
+        runs = sorted(path for path in bench.iterdir() if path.is_dir())
+        if not runs:
+            raise TableError(f"{bench}: no runs")
+        benches[bench.name] = [run_cpu_s(run) for run in runs]
+    if not benches:
+        raise TableError(f"{spec}: no benches")
+    return benches
+
+
+def table(benches):
+    lines = ["| bench | runs | CPU a run (min) | CPU in all (min) |", "|---|---|---|---|"]
+    total = 0.0
+    for name, runs in benches.items():
+        least, most, all_runs = min(runs) / 60, max(runs) / 60, sum(runs) / 60
+        span = f"{least:.1f}" if f"{least:.1f}" == f"{most:.1f}" else f"{least:.1f} to {most:.1f}"
+        lines.append(f"| `{name}` | {len(runs)} | {span} | {all_runs:.1f} |")
+        total += all_runs
+    lines.append(f"| all | {sum(len(runs) for runs in benches.values())} | | {total:.1f} |")
+    return lines
+
+
+def rewrite(readme_text, lines, note):
+    if readme_text.count(BEGIN) != 1 or readme_text.count(END) != 1:
+        raise TableError("README must hold exactly one CPU section")
+    head, rest = readme_text.split(BEGIN)
+    _, tail = rest.split(END)
+    return head + "\n".join([BEGIN, note, "", *lines, END]) + tail
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "semicap_trim"))
+    parser.add_argument("--readme", default=str(ROOT / "README.md"))
+    parser.add_argument("--note", required=True, help="the sentence that names the run")
+    args = parser.parse_args(argv)
+    try:
+        lines = table(collect(Path(args.run) / "spec"))
+        readme = Path(args.readme)
+        readme.write_text(rewrite(readme.read_text(), lines, args.note))
+    except (TableError, OSError) as error:
+        print(f"cpu table failed: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

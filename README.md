@@ -63,9 +63,9 @@ A calibration window is 18 cycles: one reset cycle, 16 integrating cycles and on
 cycle. One cycle ahead of the decision cycle `trim_ctrl` raises `hold`. The phase generator
 latches it at the `clk` edge and skips phase 1, so the integrator holds its output while the
 comparator is strobed. The array and the averaging counter do not change on that edge. The
-logic runs on `lclk`, a free-running clock that rises at the start of phase 1, or with the strobe
-where phase 1 is skipped, so the select lines always change while the OTA sits in unity gain or
-holds.
+logic runs on `lclk`, a free-running clock that rises about 25 ns into phase 1 (22 to 34 ns over
+the corners), or as long after the strobe where phase 1 is skipped, so the select lines always
+change while the OTA sits in unity gain or holds.
 
 The search takes ten windows (180 us): the sign at code 0, five coarse bits, then four duty bits
 between codes c and c + 1. Each bit is kept while the residual stays on the side it started from.
@@ -114,21 +114,13 @@ each, so duty_transfer, residual_offset and trimmed_scale_factor have no figure 
 
 ## CPU time
 
-CPU time of one ngspice run on one thread, from the whole run of `.ci/run` (16 jobs on 8 cores,
-so the times include some contention) and, for `readout` at typical, from `signoff sim` after the
-clock fix. The sign-off needs more than 700 CPU-minutes in all, above the 200 CPU-minutes it should take;
-the twelve trim runs dominate, because the logic's co-simulation keeps ngspice at a transient
-tolerance of 1 and every clock edge passes through about 30 standard cells.
+Every whole-circuit bench prints ngspice's own count of accepted and rejected time points and
+the CPU seconds of its transients (`benches/cost.py`), and the other decks print ngspice's
+analysis time. The table below is written by `make cpu` (`scripts/cpu_table.py`) from the run
+folders of the last whole sign-off run, one ngspice run on one thread each.
 
-| bench | runs in a sign-off | CPU per run (min) |
-|---|---|---|
-| `trim` | 12 (3 corners, 2 mismatch values, 2 samples) | more than 40 |
-| `codes` | 1 (3 pair runs side by side) | more than 40 per pair |
-| `readout` | 3 (3 passes each) | 8 to 14 |
-| `loop` | 3 | 5 to 9 |
-| `noise` | 3 | 3 to 5 |
-| `startup` | 3 | 3 |
-| `steps` | 30 (3 corners, 10 samples) | 1.3 to 1.6 |
+<!-- cpu begin -->
+<!-- cpu end -->
 
 ## Tools
 
