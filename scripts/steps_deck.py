@@ -131,6 +131,9 @@ echo "range_p_ff = $&range_p_ff"
 echo "range_n_ff = $&range_n_ff"
 let range_min_ff = (range_p_ff + range_n_ff - abs(range_p_ff - range_n_ff)) / 2
 echo "range_min_ff = $&range_min_ff"
+
+* simulator time of the run, for the README
+rusage totaltime
 .endc
 .end""".split("\n")
 
