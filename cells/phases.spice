@@ -46,5 +46,13 @@ Xlateb clk_lateb ramp3 vdd vss sg13g2_inv_1
 Xstrobe strobe clkb heldb clk_lateb vdd vss sg13g2_nor3_1
 
 * logic clock, free running: phi1, or the strobe where phase 1 is skipped
-Xlclk lclk phi1 strobe vdd vss sg13g2_or2_1
+* It comes about 25 ns after phase 1 starts, once the plates and the OTA have settled from the edge,
+* so the select lines move into a quiet summing node. A logic clock right on the edge put the
+* co-simulated logic's events among the edge's own time points and stopped whole-circuit
+* transients with a timestep too small. 90 kohm and 400 fF, then two inverters to square it.
+Xstart lclk_start phi1 strobe vdd vss sg13g2_or2_1
+XR4 lclk_start lclk_ramp vss rppd w=0.5u l=175u
+XC4 lclk_ramp vss cap_cmim w=16.3u l=16.3u
+Xlclkb lclkb lclk_ramp vdd vss sg13g2_inv_1
+Xlclk lclk lclkb vdd vss sg13g2_inv_1
 .ends phases

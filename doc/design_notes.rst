@@ -181,7 +181,10 @@ Noise estimate per sample
 Settling with the whole summing node
    With the stators on the OTA inputs each summing node carries about 2.3 pF, and the readout's
    closed-loop time constant is 72 ns at typical (0.47% at 400 ns against 0.5%). The row is set
-   at slow_cold, where the colder input pair has more gm/ID, and reads 0.15% there.
+   at slow_cold, where the colder input pair has more gm/ID, and reads 0.15% there. At fast_hot
+   the pair has the least gm (0.44 mS from the gm/ID tables) and ``readout`` reads 1.54%, so
+   settling has no margin outside the corner that the specification names. It is open: more
+   tail current (the supply current is 225 uA at fast_hot against 400 uA) would buy it.
 
 Whole-circuit transient settings
    Each setting was tried on the whole trim at typical with +200 fF (234 us), or until it
@@ -193,6 +196,17 @@ Whole-circuit transient settings
    ``xtrtol`` 7 with the 20 ns limit ran through and agrees with the trapezoidal rule at
    trtol 1 (code 21, duty 7, 0.136 against 0.134 fF, window 0.469 against 0.456 fF) in 974 s
    of CPU instead of 1119 s. The whole-circuit benches use it.
+
+Logic clock on the clock edge
+   With Gear and ``xtrtol`` 7 the trim still stopped with a timestep too small at clock edges,
+   at slow_cold at 125.5 us (node ``clk``) and at typical with a 100 ns step limit at 39 us.
+   ``lclk`` rose within a nanosecond of phase 1, so the co-simulated logic was called and its
+   outputs moved among the edge's own time points. Delaying the logic's outputs by 20 ns in the
+   model ran the failing case through, while 1 ns bridges did not. ``lclk`` now comes from an RC
+   of 90 kohm and 400 fF and two inverters, 27 ns after phase 1 at typical (22 to 34 ns over the
+   corners), which is still early in phase 1. The trim then ran through at typical and slow_cold
+   with +200 fF and at slow_cold and fast_hot with -150 fF. The 100 ns step limit still stopped
+   the transient, during the supply ramp, so the 20 ns limit stays.
 
 Decoupling on ``vref``
    Many of the stopped transients named ``vref``, which was a node of about 10 ps behind the
