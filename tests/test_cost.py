@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -23,7 +22,6 @@ TWO = ("No. of Data Rows : 1000\n" + block(1000, 5, 2500, 2.0) + "transient_us =
        + "pair0_step_ff = 30.1\n" + block(3000, 7, 7100, 6.0) + "transient_us = 20\n")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_log_of_a_real_transient(tmp_path):
     deck = tmp_path / "cost.sp"
     deck.write_text(CASE.read_text())

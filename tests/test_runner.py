@@ -1,5 +1,4 @@
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -195,8 +194,6 @@ def test_pass_deck_puts_parameters_after_the_netlist(tmp_path):
 
 # passes on ngspice, one at a time
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
-
 DECK = """{title}
 V1 a 0 {volts}
 R1 a 0 1k
@@ -210,7 +207,6 @@ echo "level_v = $&volts"
 """
 
 
-@needs_ngspice
 def test_passes_return_their_logs_in_order(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(runner, "spiceinit", lambda: "set num_threads=1\n")
@@ -221,7 +217,6 @@ def test_passes_return_their_logs_in_order(tmp_path, monkeypatch):
     assert (tmp_path / "level1.log").exists()
 
 
-@needs_ngspice
 def test_failing_pass_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(runner, "spiceinit", lambda: "set num_threads=1\n")

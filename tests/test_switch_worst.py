@@ -1,16 +1,11 @@
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from measure_case import run_case
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "switch_worst_reference.sp"
-FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
-
 
 def run(tmp_path, params=None, replace=()):
     text = CASE.read_text()
@@ -21,19 +16,7 @@ def run(tmp_path, params=None, replace=()):
         assert old in text
         text = text.replace(old, new)
 
-    # the case includes the measurement from benches/ by a path relative to its own folder
-    deck = tmp_path / "tests" / "cases" / "switch_worst.sp"
-    deck.parent.mkdir(parents=True)
-    (tmp_path / "benches").mkdir()
-    shutil.copy(ROOT / "benches" / "switch_worst.inc", tmp_path / "benches" / "switch_worst.inc")
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result.returncode, figures
+    return run_case(tmp_path, "switch_worst.sp", text, "switch_worst.inc", timeout=60)
 
 
 @pytest.mark.parametrize("o_peak,o_level,u_peak,u_level", [(5, 0.3, 8, 0.55), (8, 0.55, 5, 0.3)])

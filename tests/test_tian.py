@@ -1,7 +1,6 @@
 import cmath
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -10,8 +9,6 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "tian_reference.sp"
 VALUES = {"gm1": 1e-3, "r1": 100e3, "c1": 10e-12, "cb": 6e-12, "g2": 1e-3, "rm": 10e3, "cm": 0.1e-12}
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 
 
 def loop_gain(f, v):

@@ -1,27 +1,13 @@
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from measure_case import run_case
 
 CASE = Path(__file__).resolve().parent / "cases" / "trim_measure_reference.sp"
-FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
 
 
 def run(deck_text, tmp_path):
-    # the case includes the measurement from benches/ by a path relative to its own folder
-    deck = tmp_path / "tests" / "cases" / "trim_measure.sp"
-    deck.parent.mkdir(parents=True)
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "trim_measure.inc").write_text((CASE.parent.parent.parent / "benches" / "trim_measure.inc").read_text())
-    deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result.returncode, figures
+    return run_case(tmp_path, "trim_measure.sp", deck_text, "trim_measure.inc")
 
 
 def test_known_waveforms(tmp_path):
