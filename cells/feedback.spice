@@ -30,6 +30,8 @@ XU2M mid_un azb vcm vss sg13_lv_nmos w=0.3u l=0.35u ng=1 as=0.102p ad=0.102p ps=
 
 * S_o: fb to the output, transmission gate over the whole 0.19 to 0.71 V swing
 * At mid-swing and 1.08 V both devices have little overdrive, so both are wide at L = 0.35 um.
+* The switches bench reads 3.6 kohm at worst slow and cold (near 0.62 V), against 10 kohm, so its
+* pole with 250 fF sits near 180 MHz, far above the calibration crossover of about 8 MHz.
 XO1N fb_n fbc out_n vss sg13_lv_nmos w=4u l=0.35u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XO1P fb_n fbcb out_n vdd sg13_lv_pmos w=8u l=0.35u ng=2 as=1.52p ad=2.72p ps=9.52u pd=17.36u
 XO2N fb_p fbc out_p vss sg13_lv_nmos w=4u l=0.35u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

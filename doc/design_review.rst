@@ -51,8 +51,7 @@ name a part that is still on ``signoff/pending``.
        value. Off-switch leakage moves a 1 Tohm hold by volts, so the hold is a noiseless
        inductor (1e12 H in ``loop``, 1e15 H in ``noise``) to a source at that value.
      - ``loop`` and ``noise`` print the held node voltages next to the transient values and fail
-       when they differ by more than 1 mV. Both benches still fail this at some corners (see
-       ``signoff/pending``).
+       when they differ by more than 1 mV. Since F14 both hold within 0.02 mV at every corner.
    * - F5
      - The dither between codes c and c + 1 adds up to one coarse step to the output, which
        leaves the 0.25 to 0.65 V swing of the first plan.
@@ -108,8 +107,10 @@ name a part that is still on ``signoff/pending``.
      - high
      - ``trim_ctrl`` holds the averaging counter and the select lines through the decision
        cycle, and the phase generator latches ``hold`` at the ``clk`` edge.
-     - ``codes`` pair at c = 7 with d = 1 (duty_transfer). The logic bench case is not built
-       yet.
+     - The whole-circuit ``trim`` runs, whose windows hold through every decision cycle. The
+       ``codes`` pair at c = 7 with d = 1 (duty_transfer) runs in readout, where no decision
+       cycle occurs, so it shows the dither across the 7-to-8 swap but not the held cycle. The
+       logic bench case is not built yet.
    * - F10
      - With CDS the OTA offset reaches the output at gain 1 in both modes, while the charge gives
        38.4 mV/fF in a window and 12 mV/fF in readout, so the window's null leaves 0.69 Vos in
