@@ -2,11 +2,9 @@
 * step caps the internal step in the long settled stretches. The logic's co-simulation cannot
 * start a second time in one session, so a run that stops early is not repeated: it fails.
 * ngspice's own cost of the run follows, for benches/cost.py.
-* With the logic's XSPICE devices in the circuit ngspice cuts trtol to 1, which doubles the time
-* points. We set it back to the default of 7. Together with Gear integration and the 20 ns step
-* limit this runs the trim; the trapezoidal rule rang at trtol 7, and a 100 ns step limit stopped
-* the transient at clock edges.
-set xtrtol=7
+* With the logic's XSPICE devices in the circuit ngspice keeps trtol at 1. Raising it back with
+* xtrtol stopped the transient with a timestep too small at clock edges and strobes in some
+* mismatch samples, and the trapezoidal rule rang at trtol 7, so it stays at 1.
 tran 20n $stop
 rusage accept rejected traniter trantime
 let t_end = time[length(time) - 1]

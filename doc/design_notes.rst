@@ -159,6 +159,14 @@ Plate drivers fighting each other
    typical). The NMOS gates now come one inverter after the PMOS gates, which keeps the rising
    plate first on both edges, and ``steps`` reads 9.31 fF for every step and 289 fF of range.
 
+Coarse steps bent fast and hot
+   With the third front end ``steps`` reads every step within 9.307 to 9.319 fF at typical, but
+   fast and hot each selected group adds 0.38 fF a cycle (0.67 fF for a group of 8), so the
+   7-to-8 swap is 7.95 fF against 8.37 fF nominal, and with mismatch the whole run found 7.51 fF
+   (7 of 30 values below 7.8 fF, all fast_hot). Sense shorts at L = 0.35 um cut the nominal error
+   to 0.10 fF a group (8.32 fF), but sample 2 at fast_hot then read 7.34 fF, so the mismatch part
+   is not understood yet and the change was not kept. The row is open in ``signoff/pending``.
+
 Clock edges through delay chains
    Each non-overlap delay of the first cut was a chain of delay cells, and every cell added a
    sharp edge of its own to each clock edge. The phase generator now delays each phase with an
@@ -192,10 +200,16 @@ Whole-circuit transient settings
    clock edge at every transient tolerance tried: at 51 us with ``xtrtol`` 7, at 39 us with 3 and
    at 56 us with 1, and also with ``rshunt`` and with KLU. The trapezoidal rule with the 100 ns
    limit stopped at 36 us. The trapezoidal rule at ``xtrtol`` 7 and a 20 ns limit ran through,
-   but rang after the edges and ended on code 22 with 5.1 fF left, so it is not used. Gear at
-   ``xtrtol`` 7 with the 20 ns limit ran through and agrees with the trapezoidal rule at
-   trtol 1 (code 21, duty 7, 0.136 against 0.134 fF, window 0.469 against 0.456 fF) in 974 s
-   of CPU instead of 1119 s. The whole-circuit benches use it.
+   but rang after the edges and ended on code 22 with 5.1 fF left. Gear at ``xtrtol`` 7 with the
+   20 ns limit ran through and agreed with the trapezoidal rule at trtol 1 (code 21, duty 7,
+   0.136 against 0.134 fF, window 0.469 against 0.456 fF) in 974 s of CPU instead of 1119 s.
+   In the whole sign-off run, though, it stopped in two of the twelve trim runs, both at the
+   strobe of the second window (41.003 us, typical sample 2 and slow_cold sample 1), and in the
+   ``codes`` pair at c = 7 (21.5 us). The trapezoidal rule at trtol 1 ran both failing trim cases
+   through (residuals 0.21 and 0.25 fF), so ``trim`` and ``codes`` keep it, at about 4.8 s of CPU
+   a simulated microsecond. ``readout`` and ``startup`` have no logic and run Gear at the default
+   trtol of 7. In ``startup`` that moved the output common-mode error from 7.30 mV (trapezoidal)
+   to 10.64 mV at typical, against 9.64 mV from Gear with ``reltol`` 1e-4 and a 2 ns step limit.
 
 Logic clock on the clock edge
    With Gear and ``xtrtol`` 7 the trim still stopped with a timestep too small at clock edges,
