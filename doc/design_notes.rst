@@ -165,7 +165,10 @@ Coarse steps bent fast and hot
    7-to-8 swap is 7.95 fF against 8.37 fF nominal, and with mismatch the whole run found 7.51 fF
    (7 of 30 values below 7.8 fF, all fast_hot). Sense shorts at L = 0.35 um cut the nominal error
    to 0.10 fF a group (8.32 fF), but sample 2 at fast_hot then read 7.34 fF, so the mismatch part
-   is not understood yet and the change was not kept. The row is open in ``signoff/pending``.
+   is not understood yet and the change was not kept. A probe of the off sense short of one
+   selected group of 8 (nominal, fast_hot) carries 0.14 fC in phase 1 but only 0.002 fC in
+   phase 2, which is the phase that ``steps`` counts, so most of the 0.23 fC a group comes from
+   elsewhere. The row is open in ``signoff/pending``.
 
 Clock edges through delay chains
    Each non-overlap delay of the first cut was a chain of delay cells, and every cell added a

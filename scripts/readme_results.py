@@ -31,11 +31,12 @@ def read_table(table_path):
     return lines
 
 
-def section(name, verdict, version, table, config):
+def section(name, verdict, version, table, config, where=""):
+    place = f" {where}" if where else ""
     return "\n".join(
         [
             BEGIN,
-            f"From the last whole run, `signoff run {config}` (signoff {version}), verdict "
+            f"From the last whole run, `signoff run {config}`{place} (signoff {version}), verdict "
             f"SIGNOFF {verdict} for `{name}`. Every figure comes from the schematic, because no block "
             "is drawn yet, and the noise row is an estimate from `.noise`. Rows that are not met "
             "are listed with their reasons in `signoff/pending`.",
@@ -59,12 +60,13 @@ def main(argv=None):
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "semicap_trim"))
     parser.add_argument("--config", default="signoff/semicap_trim.toml")
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
+    parser.add_argument("--where", default="", help="where the run was made, for example the commit")
     args = parser.parse_args(argv)
     run = Path(args.run)
     name, verdict, version = read_verdict(run / "report.json")
     table = read_table(run / "spec" / "table.md")
     readme = Path(args.readme)
-    readme.write_text(rewrite(readme.read_text(), section(name, verdict, version, table, args.config)))
+    readme.write_text(rewrite(readme.read_text(), section(name, verdict, version, table, args.config, args.where)))
     print(f"README results from {run}: SIGNOFF {verdict}")
     return 0
 

@@ -32,6 +32,12 @@ def test_section_replaced_with_verdict_and_rows(tmp_path):
     assert text.index("# title") < text.index(ROW) < text.index("## after")
 
 
+def test_run_named_where_it_was_made(tmp_path):
+    run, readme = make_run(tmp_path)
+    readme_results.main(["--run", str(run), "--readme", str(readme), "--where", "at commit abc1234"])
+    assert "`signoff run signoff/semicap_trim.toml` at commit abc1234 (signoff 9)" in readme.read_text()
+
+
 def test_missing_report_fails(tmp_path):
     run, readme = make_run(tmp_path)
     (run / "report.json").unlink()
