@@ -210,7 +210,15 @@ Whole-circuit transient settings
    strobe of the second window (41.003 us, typical sample 2 and slow_cold sample 1), and in the
    ``codes`` pair at c = 7 (21.5 us). The trapezoidal rule at trtol 1 ran both failing trim cases
    through (residuals 0.21 and 0.25 fF), so ``trim`` and ``codes`` keep it, at about 4.8 s of CPU
-   a simulated microsecond. ``readout`` and ``startup`` have no logic and run Gear at the default
+   a simulated microsecond. In the next whole run the trapezoidal rule in turn stopped one of
+   the twelve trims (slow_cold, -150 fF, sample 1) at the strobe of 77.004 us, where the hold
+   latch's internal nodes rang from one time point to the next. ``xmu`` 0.4 blends a little
+   backward Euler into the rule to damp that ringing, and in the whole run through ``.ci/run``
+   at commit e583ea1 the case ran through (0.101 fF). The typical and slow_cold trims moved by
+   at most 0.01 fF against the run without it (typical +200 fF sample 2: 0.207 to 0.198 fF).
+   The same run stopped another trim (slow_cold, -150 fF, sample 2) at 131.5 us, 5 ns after a
+   clock edge, naming ``vref``. That stop is not understood yet and is listed in
+   ``signoff/pending``. ``readout`` and ``startup`` have no logic and run Gear at the default
    trtol of 7. In ``startup`` that moved the output common-mode error from 7.30 mV (trapezoidal)
    to 10.64 mV at typical, against 9.64 mV from Gear with ``reltol`` 1e-4 and a 2 ns step limit.
 

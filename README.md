@@ -91,26 +91,46 @@ adds the calibration logic.
 ## Results
 
 <!-- results begin -->
-Figures from the schematic (no block is drawn yet), from the whole run of `.ci/run` at commit
-327630e and, for the readout at typical, from `signoff sim signoff/semicap_trim.toml readout` after
-the clock fix of the next commit. The noise figure is an estimate from `.noise`. The codes bench hit
-its 90-minute limit in that run, and the twelve trim runs had not finished after 45 CPU-minutes
-each, so duty_transfer, residual_offset and trimmed_scale_factor have no figure yet.
+From the last whole run, `signoff run signoff/semicap_trim.toml` in a fresh clone of commit e583ea1 through `.ci/run` with an empty HOME (signoff 1.6c), verdict SIGNOFF FAIL for `semicap_trim`. Every figure comes from the schematic, because no block is drawn yet, and the noise row is an estimate from `.noise`. Rows that are not met are listed with their reasons in `signoff/pending`.
 
-| row | limit | typical | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| scale_factor (mV/fF) | 10.2 to 13.8 | 11.92 | 10.86 | 12.83 | met |
-| settling (%) | at most 0.5 | | 0.044 | | met |
-| supply_current (uA) | at most 400 | 209.9 | | | met |
-| phase_margin_normal (deg) | at least 55 | 91.0 | no operating point | hold check fails | pending |
-| phase_margin_calibrate (deg) | at least 55 | 82.1 | no operating point | hold check fails | pending |
-| cm_phase_margin (deg) | at least 45 | 87.3 | no operating point | hold check fails | pending |
-| startup (mV) | at most 20 | 7.74 | 16.48 | 13.79 | met |
-| noise (fF) | at most 0.2 | 2.11 | no operating point | 3.90 | pending |
-| coarse_step_min (fF), 10 samples | at least 7.8 | 8.95 | 9.79 | 8.00 | met |
-| coarse_step_max (fF), 10 samples | at most 11 | 9.63 | 10.56 | 8.65 | met |
-| trim_range (fF), 10 samples | at least 254 | 287.9 | 315.5 | 260.6 | met |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Scale factor, differential output per fF of electrode difference | at least 10.2, at most 13.8 | 10.858 | mV/fF | slow_cold | 10.858 | 12.829 | met on the schematic |
+| Settling error 400 ns after a 360 mV output step, 0.5 pF ADC load | at most 0.5 | 0.15194 | % | slow_cold | 0.15194 | 0.15194 | met on the schematic |
+| Supply current in readout, from a transient | at most 400 | 211 | uA | typical | 211 | 211 | met on the schematic |
+| Loop phase margin, 50 fF feedback, sensor and ADC load | at least 55 | 90.199 | deg | typical | 90.199 | 90.305 | met on the schematic |
+| Loop phase margin, calibration feedback with the 200 fF capacitor, sensor and ADC load | at least 55 | 80.609 | deg | slow_cold | 80.609 | 86.302 | met on the schematic |
+| Common-mode feedback loop phase margin | at least 45 | 87.549 | deg | typical | 87.549 | 88.087 | met on the schematic |
+| Output common-mode error 10 us after the supply ramp, clock running | at most 20 | 17.232 | mV | slow_cold | 10.636 | 17.232 | met on the schematic |
+| Input-referred noise, 1 Hz to 10 kHz, estimated from .noise | at most 0.2 | 0.063773 | fF | slow_cold | 0.062074 | 0.063773 | met on the schematic |
+| Smallest coarse step, equivalent capacitance, with mismatch | at least 7.8 | 7.5062 | fF | fast_hot sample 7 | 7.5062 | 10.079 | missed on the schematic |
+| Largest coarse step, equivalent capacitance, with mismatch | at most 11 | 10.551 | fF | slow_cold sample 3 | 8.786 | 10.551 | met on the schematic |
+| Fixed code pairs and duties against the computed charge, averaged over 16 cycles | at most 0.25 | 3.8908e-05 | fF | typical | 3.8908e-05 | 3.8908e-05 | met on the schematic |
+| Residual offset after trim, averaged over 16 cycles, whole circuit with mismatch | at most 1.5 |  | fF |  |  |  | not measured |
+| Scale factor for the 30 fF step after trim, whole circuit with mismatch | at least 10.2, at most 13.8 |  | mV/fF |  |  |  | not measured |
+| Trimmed offset shift from 27 C to 85 C without re-trim | at most 2 |  | fF |  |  |  | not measured (stretch) |
+| Model residual offset against the transistors | at most 0.5 |  | fF |  |  |  | not measured |
+| Self-checking bench of the calibration logic around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing violations of the calibration logic in the kit's OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Smaller of the two signs' total equivalent capacitance at code 31, with mismatch | at least 254 | 263.67 | fF | fast_hot sample 9 | 263.67 | 316.41 | met on the schematic |
+| Phase margin of the phase-1 unity-gain loop through S_u, sensor and ADC load | at least 45 | 72.083 | deg | slow_cold | 72.083 | 79.066 | met on the schematic |
+| Largest on-resistance of S_o from 0.19 to 0.71 V | at most 10 | 3.6132 | kohm | slow_cold | 3.6132 | 3.6132 | met on the schematic |
+| Largest on-resistance of S_u from 0.19 to 0.71 V | at most 5 | 4.2592 | kohm | slow_cold | 4.2592 | 4.2592 | met on the schematic |
 <!-- results end -->
+
+The two trim rows show no figure because one of the twelve trim runs (slow_cold, -150 fF,
+sample 2) stopped at 131.5 us with a timestep too small. The other eleven gave residuals of
+0.010 to 0.388 fF and trimmed scale factors of 10.83 to 12.97 mV/fF. The trim bench prints the
+readout residual beside the residual of the last calibration window.
+In the same run, at typical with mismatch: +200 fF ends on sign 0, code 21, duty 7 with
+0.078 fF (window 0.404 fF) and 0.198 fF (window 0.120 fF) for the two samples, and -150 fF on
+sign 1, code 16, duty 3 with 0.388 fF (window 0.048 fF) and 0.384 fF (window 0.017 fF). The
+noise row is an estimate from two frozen-phase `.noise` runs (`benches/noise_estimate.py`); its
+parts at typical are 0.0017 fF from the OTA spectrum through the sample's transfer, 0.060 fF
+sampled at the end of phase 1 and 0.016 fF at the end of phase 2.
 
 ## CPU time
 
@@ -120,6 +140,21 @@ analysis time. The table below is written by `make cpu` (`scripts/cpu_table.py`)
 folders of the last whole sign-off run, one ngspice run on one thread each.
 
 <!-- cpu begin -->
+Typed in from the run through `.ci/run` at commit e583ea1 (8 jobs on 8 cores), because `make cpu`
+fails on it: the short decks (`loop`, `noise`, `steps`, `switches`) printed no analysis time,
+since `rusage totaltime` prints nothing after `.ac`, `.noise` and `.dc` there. The whole
+`.ci/run` took 75 minutes and 400 CPU-minutes of process time, against the 200 CPU-minutes
+aimed at. The whole-circuit figures are ngspice's transient analysis time, which with the
+co-simulated logic reads above the process CPU time (an isolated trim at typical: 1134 s against
+1119 s, 4.8 s a simulated microsecond, against the 2 s aimed at).
+
+| bench | runs | ngspice time a run (min) | in all (min) |
+|---|---|---|---|
+| `trim` | 11 of 12 (one stopped) | 28.1 to 34.1 | 348.6 |
+| `codes` | 1 (4 pair runs, 3 side by side) | 60.1 | 60.1 |
+| `readout` | 3 | 5.2 to 5.5 | 16.2 |
+| `startup` | 3 | 1.4 to 1.7 | 4.7 |
+| `loop`, `noise`, `steps`, `switches` | 3, 3, 30, 1 | not recorded | |
 <!-- cpu end -->
 
 ## Tools
