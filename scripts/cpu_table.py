@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+import readme_results
+
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN = "<!-- cpu begin -->"
 END = "<!-- cpu end -->"
@@ -75,11 +77,10 @@ def table(benches):
 
 
 def rewrite(readme_text, lines, note):
-    if readme_text.count(BEGIN) != 1 or readme_text.count(END) != 1:
-        raise TableError("README must hold exactly one CPU section")
-    head, rest = readme_text.split(BEGIN)
-    _, tail = rest.split(END)
-    return head + "\n".join([BEGIN, note, "", *lines, END]) + tail
+    try:
+        return readme_results.rewrite(readme_text, "\n".join([BEGIN, note, "", *lines, END]), BEGIN, END)
+    except ValueError as error:
+        raise TableError(str(error)) from error
 
 
 def main(argv=None):

@@ -47,11 +47,12 @@ def section(name, verdict, version, table, config, where=""):
     )
 
 
-def rewrite(readme_text, new_section):
-    if readme_text.count(BEGIN) != 1 or readme_text.count(END) != 1:
-        raise ValueError("README must hold exactly one results section")
-    head, rest = readme_text.split(BEGIN)
-    _, tail = rest.split(END)
+def rewrite(readme_text, new_section, begin=BEGIN, end=END):
+    """The README with the section between the begin and end markers replaced."""
+    if readme_text.count(begin) != 1 or readme_text.count(end) != 1:
+        raise ValueError(f"README must hold exactly one {begin} ... {end} section")
+    head, rest = readme_text.split(begin)
+    _, tail = rest.split(end)
     return head + new_section + tail
 
 
