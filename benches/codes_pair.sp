@@ -1,9 +1,7 @@
 semicap-trim codes pair: one code pair at several duties and the next code, 16-cycle averages
 .include $ROOT/benches/fixture.inc
 .model trim_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_ctrl.vvp"] delay=10p
-* A slight blend of backward Euler into the trapezoidal rule (xmu below 0.5) damps the
-* trapezoidal ringing that stopped a trim at a strobe, on the hold latch's internal nodes.
-.option method=trap xmu=0.4
+.include $ROOT/benches/cosim.inc
 
 * Run by benches/runner.py once per pair. The runner places mismatch_ff, the code, duty and signal
 * sources and the control variables stop, first_cycle, setting_cycles, settings, step_cycles and

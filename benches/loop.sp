@@ -95,6 +95,6 @@ echo "phase_margin_unity_deg = $margin_unity"
 echo "crossover_unity_mhz = $crossing_unity"
 
 * simulator time of the run, for the README
-rusage totaltime
+rusage time
 .endc
 .end

@@ -70,6 +70,6 @@ echo "hold_error_phase1_mv = $error_phase1"
 echo "hold_error_phase2_mv = $error_phase2"
 
 * simulator time of the run, for the README
-rusage totaltime
+rusage time
 .endc
 .end

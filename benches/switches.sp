@@ -34,6 +34,6 @@ let sweep = v(level)
 .include $ROOT/benches/switch_worst.inc
 
 * simulator time of the run, for the README
-rusage totaltime
+rusage time
 .endc
 .end

@@ -1,9 +1,7 @@
 semicap-trim whole circuit: search on transistors for {mismatch_ff}, then readout and a 30 fF step
 .include $ROOT/benches/fixture.inc
 .model trim_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_ctrl.vvp"] delay=10p
-* A slight blend of backward Euler into the trapezoidal rule (xmu below 0.5) damps the
-* trapezoidal ringing that stopped a trim at a strobe, on the hold latch's internal nodes.
-.option method=trap xmu=0.4
+.include $ROOT/benches/cosim.inc
 
 Xdut mass sense_p sense_n out_p out_n vref ibias clk rst_n start load
 + code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 duty_in0 duty_in1 duty_in2 duty_in3

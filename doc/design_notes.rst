@@ -222,6 +222,22 @@ Whole-circuit transient settings
    trtol of 7. In ``startup`` that moved the output common-mode error from 7.30 mV (trapezoidal)
    to 10.64 mV at typical, against 9.64 mV from Gear with ``reltol`` 1e-4 and a 2 ns step limit.
 
+Transient tolerance for speed
+   Over the first 40 us of the trim at typical with +200 fF, ngspice with the logic's XSPICE
+   devices (trtol forced to 1) takes 284 s of CPU. Putting trtol back to 7 (``xtrtol``) with the
+   damped trapezoidal rule takes 127 s, and ``chgtol`` 1e-13 on top 98 s, with the differential
+   output within 1.3 mV of the trtol-1 run at every sampled instant. Neither held in the twelve
+   trim runs with mismatch. With both, four runs stopped with a timestep too small (slow_cold at
+   1.55 us, twice, and at 31 us, typical at 23.03 us), and ``chgtol`` 1e-12 stopped already in
+   the supply ramp. With ``xtrtol`` 7 alone two runs stopped within the first ten minutes
+   (typical +200 fF sample 2 at 53.0 us and -150 fF sample 1 at 77.003 us, both naming ``vref``).
+   The 53 us case, run alone to 54 us, stops again; it runs through with an ideal 10 pF in place
+   of the cap_cmim decoupling on ``vref``, or with ``xmu`` 0.3, and stops with Gear, so the stop
+   hangs on small numerical differences and no cause was found. An ideal capacitor there
+   changes neither the time points nor the iterations of a run that does not stop. ``trim`` and
+   ``codes`` therefore keep trtol 1 and the CPU aim of 2 s a simulated microsecond is not met.
+   The integration setting of both decks now sits in one include, ``benches/cosim.inc``.
+
 Logic clock on the clock edge
    With Gear and ``xtrtol`` 7 the trim still stopped with a timestep too small at clock edges,
    at slow_cold at 125.5 us (node ``clk``) and at typical with a 100 ns step limit at 39 us.

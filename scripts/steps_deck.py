@@ -133,7 +133,7 @@ let range_min_ff = (range_p_ff + range_n_ff - abs(range_p_ff - range_n_ff)) / 2
 echo "range_min_ff = $&range_min_ff"
 
 * simulator time of the run, for the README
-rusage totaltime
+rusage time
 .endc
 .end""".split("\n")
 
