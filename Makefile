@@ -3,7 +3,7 @@ CONFIG := signoff/semicap_trim.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all build test trim signoff results cpu figures clean
+.PHONY: all build layout test trim signoff results cpu figures crossings range clean
 
 all: build
 
@@ -13,7 +13,16 @@ $(PYTHON): requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-build: build/rtl/trim_ctrl.vvp build/gmid/gmid.csv
+build: build/rtl/trim_ctrl.vvp build/gmid/gmid.csv layout
+
+layout: build/layout/cal_array.gds build/extracted/cal_array.spice
+
+build/layout/cal_array.gds: layout/cal_array.py $(PYTHON)
+	$(PYTHON) layout/cal_array.py --out $@
+
+# the drawn array, extracted with capacitance only, which every whole-circuit bench simulates
+build/extracted/cal_array.spice: build/layout/cal_array.gds cells/cal_array.spice signoff/cal_array.toml
+	signoff extract signoff/cal_array.toml cal_array --to build/extracted
 
 build/rtl/trim_ctrl.vvp: rtl/trim_ctrl_cosim.sv rtl/trim_ctrl.sv
 	mkdir -p build/rtl
@@ -35,6 +44,32 @@ test: build
 # whole-circuit trim at typical: prints code, duty, residual and scale factor
 trim: build
 	signoff sim $(CONFIG) trim --corner typical --at mismatch_ff=200
+
+# Records outside CI: each block's short benches at the crossings of the ranges, and one whole
+# trim fast and hot at 1.08 V; then trims at +/-240 fF at the two named corners. A bench that
+# fails stays in the record as a failure.
+CROSSINGS := slow_cold_bcs fast_hot_low fast_cold_high fast_hot_wcs
+RUN_NOTE_OF = Run by make $(1) at commit $(shell git rev-parse --short HEAD) on $(shell date -u +%Y-%m-%d), schematic cells with the extracted array.
+
+crossings: build
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  signoff sim runs/crossings.toml loop startup steps switches readout --corner $$corner --samples 0 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.txt 2>&1 || echo "signoff sim at $$corner ended with $$?"; \
+	done
+	signoff sim runs/crossings.toml trim --corner fast_hot_low --samples 0 --at mismatch_ff=200 \
+	  --out build/crossings/trim > build/crossings/trim.txt 2>&1 || echo "signoff sim of the trim ended with $$?"
+	$(PYTHON) scripts/run_table.py $(foreach corner,$(CROSSINGS) trim,--run build/crossings/$(corner)) \
+	  --title "Crossings of the ranges" --note "$(call RUN_NOTE_OF,crossings)" --out doc/crossings.rst
+
+range: build
+	rm -rf build/range
+	mkdir -p build/range
+	signoff sim $(CONFIG) trim --corner slow_cold,fast_hot --samples 0 --at mismatch_ff=240,-240 \
+	  --out build/range/trim > build/range/trim.txt 2>&1 || echo "signoff sim of the range trims ended with $$?"
+	$(PYTHON) scripts/run_table.py --run build/range/trim --title "Trims at the ends of the range" \
+	  --note "$(call RUN_NOTE_OF,range)" --out doc/range_runs.rst
 
 signoff: build
 	signoff run $(CONFIG)

@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""Command bench codes: fixed code pairs and duties on the whole circuit, one ngspice run per pair.
+"""Command benches on the whole circuit that need more than one ngspice run.
+
+codes: fixed code pairs and duties, one run per pair. drift: a trim at the corner's temperature,
+then the code and duty found held in fixed-code mode at that temperature and at 85 C.
 
 The calibration logic runs in Icarus through d_cosim, which cannot be started twice in one
-ngspice session, so every pair is its own ngspice run. Each pair deck is the sign-off header and
-netlist, this pair's parameters and stimulus, then benches/codes_pair.sp.
+ngspice session, so every pass is its own ngspice run. Each pass deck is the sign-off header and
+netlist, the pass's parameters and stimulus, then a deck body from benches/.
 """
 
 import math
@@ -86,7 +89,11 @@ def pwl(values, delay_us=0):
 
 def stimulus(code, sign, duties):
     """Code, duty and signal sources of one pair, and its stop time in us."""
-    settings = pair_settings(code, duties)
+    return setting_stimulus(pair_settings(code, duties), sign)
+
+
+def setting_stimulus(settings, sign):
+    """Sources that put each (magnitude, duty, signal) setting on the array in turn, and the stop in us."""
     level = lambda bit: "{vdd}" if bit else "0"
     lines = []
     for bit in range(5):
@@ -207,7 +214,66 @@ def codes():
     print(cost.report(cost.totals(blocks)))
 
 
-BENCHES = {"codes": codes}
+DRIFT_MISMATCH_FF = 200
+HOT_C = 85
+TEMP = re.compile(r"^\.temp\s+\S+\s*$", re.M | re.I)
+
+
+def header_at(header_text, celsius):
+    """The sign-off header with its one .temp line set to celsius."""
+    if len(TEMP.findall(header_text)) != 1:
+        raise BenchError("the header has no single .temp line")
+    return TEMP.sub(f".temp {celsius:g}", header_text)
+
+
+def held_residual_ff(average_v, scale_mv_per_ff):
+    """Signed residual of a held code in fF, from its 16-cycle output average."""
+    if not scale_mv_per_ff > 0:
+        raise BenchError(f"scale factor {scale_mv_per_ff} is not positive")
+    return average_v * 1000 / scale_mv_per_ff
+
+
+def drift():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    work = Path(os.environ["SIGNOFF_DIR"])
+    params = {"mismatch_ff": DRIFT_MISMATCH_FF}
+
+    # trim at the corner's own temperature
+    trim_deck = pass_deck(ROOT / "benches" / "trim.sp", params, {}, [], header, netlist)
+    (trim_log,) = run_passes([("trim", trim_deck)])
+    trim_figures = parse_figures(trim_log)
+    sign, magnitude, duty, trim_residual = require(
+        trim_figures, ["code_sign", "code_magnitude", "duty", "residual_signed_ff"], "trim")
+    sign, magnitude, duty = int(round(sign)), int(round(magnitude)), int(round(duty))
+    blocks = cost.parse(trim_log)
+
+    # the code and duty found, held at the trim temperature and hot
+    hot_header = work / "header_hot.spice"
+    hot_header.write_text(header_at(Path(header).read_text(), HOT_C))
+    lines, stop_us = setting_stimulus([(magnitude, duty, 0), (magnitude, duty, SIGNAL_FF)], sign)
+    variables = {"stop": f"{stop_us}e-6", "first_cycle": FIRST_CYCLE, "setting_cycles": SETTING_CYCLES,
+                 "settings": 1, "step_cycles": STEP_CYCLES, "signal_ff": SIGNAL_FF}
+    body = ROOT / "benches" / "codes_pair.sp"
+    held_logs = run_passes([("held", pass_deck(body, params, variables, lines, header, netlist)),
+                            ("held_hot", pass_deck(body, params, variables, lines, str(hot_header), netlist))])
+    residuals = []
+    for name, text in zip(("held", "held_hot"), held_logs):
+        average, scale = require(parse_figures(text), ["average0_v", "scale_factor_mv_per_ff"], name)
+        residuals.append(held_residual_ff(average, scale))
+        print(f"{name}_scale_factor_mv_per_ff = {scale:.5g}")
+        blocks += cost.parse(text)
+
+    print(f"code_sign = {sign}")
+    print(f"code_magnitude = {magnitude}")
+    print(f"duty = {duty}")
+    print(f"trim_residual_ff = {trim_residual:.5g}")
+    print(f"held_residual_ff = {residuals[0]:.5g}")
+    print(f"hot_residual_ff = {residuals[1]:.5g}")
+    print(f"offset_shift_ff = {abs(residuals[1] - residuals[0]):.5g}")
+    print(cost.report(cost.totals(blocks)))
+
+
+BENCHES = {"codes": codes, "drift": drift}
 
 
 def main(argv=None):

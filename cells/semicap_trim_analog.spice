@@ -18,10 +18,11 @@ Xfeedback sense_p sense_n out_p out_n vcm az fbc cal rst2 vdd vss feedback
 Xcomparator out_p out_n strobe decision vdd vss comparator
 Xphases clk hold cal wrst phi1 phi2 az fbc rst2 strobe lclk vdd vss phases
 
-* estimated wire loads until the array is drawn
-* the summing-node buses run along the array edge (about 150 um on Metal5) to the OTA inputs
-Cwire_sense_p sense_p vss 35f
-Cwire_sense_n sense_n vss 35f
+* estimated wire loads
+* The drawn array carries its own summing-node buses. What is left is the run from its pins to
+* the OTA inputs, about 50 um on Metal5.
+Cwire_sense_p sense_p vss 12f
+Cwire_sense_n sense_n vss 12f
 Cwire_out_p out_p vss 15f
 Cwire_out_n out_n vss 15f
 Cwire_mass mass vss 30f

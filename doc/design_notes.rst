@@ -160,15 +160,19 @@ Plate drivers fighting each other
    plate first on both edges, and ``steps`` reads 9.31 fF for every step and 289 fF of range.
 
 Coarse steps bent fast and hot
-   With the third front end ``steps`` reads every step within 9.307 to 9.319 fF at typical, but
-   fast and hot each selected group adds 0.38 fF a cycle (0.67 fF for a group of 8), so the
-   7-to-8 swap is 7.95 fF against 8.37 fF nominal, and with mismatch the whole run found 7.51 fF
-   (7 of 30 values below 7.8 fF, all fast_hot). Sense shorts at L = 0.35 um cut the nominal error
-   to 0.10 fF a group (8.32 fF), but sample 2 at fast_hot then read 7.34 fF, so the mismatch part
-   is not understood yet and the change was not kept. A probe of the off sense short of one
-   selected group of 8 (nominal, fast_hot) carries 0.14 fC in phase 1 but only 0.002 fC in
-   phase 2, which is the phase that ``steps`` counts, so most of the 0.23 fC a group comes from
-   elsewhere. The row is open in ``signoff/pending``.
+   With the third front end ``steps`` read every step within 9.307 to 9.319 fF at typical, but
+   fast and hot each selected group seemed to add 0.38 fF (0.67 fF for a group of 8), so the
+   7-to-8 swap read 7.95 fF nominal and 7.51 fF with mismatch. Three changes of the switches did
+   not explain it (sense shorts at L = 0.35 um, mass switches at half or twice the width, longer
+   mass switches). Scaling the mass switches' width with the group size moved the group-of-8 error
+   from -0.86 to +0.65 fF, and a probe of one group of 8 found the cause in the bench: an idle
+   group's off NMOS mass switch, with its gate and the mass at 0 V in phase 1, leaks about 8 nA
+   from the bottom plate, which the sense short holds at the summing node, into the mass. The
+   bench read the phase-1 charge at 450 ns, so the last 50 ns of that leakage (0.43 fC for a
+   group of 8) counted as if it were integrated, and it vanishes for a selected group. In the
+   circuit the OTA holds the summing node in unity gain through phase 1 and absorbs it. The bench
+   now reads the phase-1 charge at 495 ns, where S_u opens, and fast and hot every nominal step
+   lies within 8.34 to 8.49 fF (the unit is 8.4 fF at cap bcs); typical reads 9.312 to 9.314 fF.
 
 Clock edges through delay chains
    Each non-overlap delay of the first cut was a chain of delay cells, and every cell added a
@@ -234,9 +238,19 @@ Transient tolerance for speed
    The 53 us case, run alone to 54 us, stops again; it runs through with an ideal 10 pF in place
    of the cap_cmim decoupling on ``vref``, or with ``xmu`` 0.3, and stops with Gear, so the stop
    hangs on small numerical differences and no cause was found. An ideal capacitor there
-   changes neither the time points nor the iterations of a run that does not stop. ``trim`` and
-   ``codes`` therefore keep trtol 1 and the CPU aim of 2 s a simulated microsecond is not met.
-   The integration setting of both decks now sits in one include, ``benches/cosim.inc``.
+   changes neither the time points nor the iterations of a run that does not stop. Worse, the
+   whole trim at typical with +200 fF and ``xtrtol`` 7, which ran through in 745 s of CPU
+   (3.2 s a simulated microsecond), ended on code 13 with 165 fF left and a scale factor of
+   4.3 mV/fF, against code 21, duty 7 and 0.13 fF at trtol 1. So trtol 7 is not only fragile but
+   wrong over a whole search. ``trim`` and ``codes`` keep trtol 1, and the CPU aim of 2 s a
+   simulated microsecond is not met (4.8 s). The integration setting of both decks now sits in
+   one include, ``benches/cosim.inc``.
+
+Cheaper steps
+   ``steps`` ran Gear with a 10 ns step limit, 93 s of CPU at typical for 67 cycles. The damped
+   trapezoidal rule with a 50 ns limit takes 44 s and reads every figure within 0.01 fF of it
+   (typical 9.3119 to 9.3142 fF against 9.3118 to 9.3141 fF, fast_hot 8.337 to 8.500 fF against
+   8.336 to 8.493 fF, range 288.71 and 261.62 fF unchanged).
 
 Logic clock on the clock edge
    With Gear and ``xtrtol`` 7 the trim still stopped with a timestep too small at clock edges,
@@ -261,3 +275,28 @@ Signal one cycle early in ``codes``
    at once, so the average of code c + 1 took in one cycle of the 30 fF step. For the pair at
    c = 3 it sat 1.9 fF away from the line through the duty averages. The signal now moves one
    cycle after the code.
+
+Drawn array
+-----------
+
+Bottom plates coupled through the routing
+   The first drawing of ``cal_array`` passed DRC, LVS and its own row, but with the extracted
+   netlist ``steps`` read steps from -29 to +34 fF at slow_cold. Its bottom-plate tracks ran side
+   by side (13.4 fF between bp_n1 and bp_n2, 5.4 fF between bp_n0 and bp_p1) and crossed the other
+   side's bus, and the substrate under the array was left floating. In the circuit an idle
+   group's bottom plate is shorted to its summing node, so every such coupling from a selected
+   group's moving plate lands in a summing node, and how much depends on the code. The array's
+   own deck had missed it because it grounded the idle groups' pins. The array is now drawn with
+   every bottom-plate net shielded: each Metal5 plate sits in a vss sheet under a top plate that
+   covers it, a vss plane on Metal4 runs under the block, the Metal3 tracks run between vss walls,
+   and a substrate ring ties the substrate to vss. The extraction finds no capacitance left
+   between two bottom-plate nets or to the other side's bus, and the own deck now ties idle
+   groups to their summing node as the circuit does.
+
+Unit size with its fringe
+   Covering each Metal5 plate with its top plate adds 0.35 fF from the plate's ring to every
+   unit, exactly in proportion, so all steps stayed equal but 0.35 fF large (10.555 fF at
+   slow_cold, 0.45 fF from the 11 fF limit before mismatch). The unit is now 2.39 um square
+   (8.95 fF of MIM), so that with its fringe it is again 9.3 fF. ``steps`` on the extracted array
+   then reads 9.365 to 9.368 fF at typical, 10.228 fF at slow_cold and 8.42 to 8.58 fF at
+   fast_hot, with ranges of 290, 317 and 264 fF.

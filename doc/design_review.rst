@@ -26,7 +26,8 @@ name a part that is still on ``signoff/pending``.
        are shorted to their own sense node, and the replica grows to about 0.57 pF.
      - ``trim`` rows residual_offset and trimmed_scale_factor at every corner with mismatch;
        ``trim`` prints the last calibration window's residual next to the readout residual.
-       The make-target run at +240 and -240 fF at fast_hot and slow_cold is not built yet.
+       ``make range`` trims +240 and -240 fF at fast_hot and slow_cold and records the result in
+       ``doc/range_runs.rst``.
    * - F2
      - At fast_hot with +240 fF and a large OTA offset the coarse search ends at code 31 and the
        duty search would wrap to code 0 or clamp.
@@ -87,8 +88,8 @@ name a part that is still on ``signoff/pending``.
        S_u puts the OTA in unity gain in phase 1, and the ``fb`` plates of the feedback
        capacitors float in the phase 1 of a window (S_o open). Offset and flicker reach the
        output at gain 1.
-     - ``noise`` row at every corner with its parts printed, the ``trim`` rows. The stretch row
-       offset_drift is not built yet.
+     - ``noise`` row at every corner with its parts printed, the ``trim`` rows, and the stretch
+       row offset_drift from ``drift`` (trim at 27 C, the code held at 27 C and at 85 C).
    * - F8
      - The frozen phase-2 ``.noise`` integrated the shot noise of the summing-node gate current
        on 50 fF from 1 Hz (1.9 fF of the first cut's 2.11 fF), although the real node is reset
@@ -137,9 +138,11 @@ name a part that is still on ``signoff/pending``.
      - The first cut's whole-circuit transient cost 10.5 s of CPU a simulated microsecond, so a
        trim run took more than 40 CPU-minutes and the sign-off more than 700.
      - high
-     - Fewer cascaded stages between ``clk`` and the plates, fewer instances, the XSPICE
-       transient tolerance raised back once its timestep failures were fixed at their cause, and
-       ``readout`` without co-simulation.
+     - Fewer cascaded stages between ``clk`` and the plates (RC delays), fewer instances,
+       ``readout`` without co-simulation, and ``steps`` on the damped trapezoidal rule. Raising
+       the XSPICE transient tolerance back to 7 ran a trim 2.2 times faster, but it stopped some
+       mismatch runs and ended a whole search on the wrong code, so it stays at 1. A trim costs
+       4.8 s of CPU a simulated microsecond against the 2 s aimed at, which is not met.
      - ngspice's own counts printed by every whole-circuit bench (``benches/cost.py``), and the
        sign-off's CPU in the README.
    * - F14

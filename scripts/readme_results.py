@@ -2,8 +2,11 @@
 """Rewrites the README results table from the last whole sign-off run."""
 
 import argparse
+import csv
 import json
+import math
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,6 +14,8 @@ BEGIN = "<!-- results begin -->"
 END = "<!-- results end -->"
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 VERDICTS = {"PASS", "OPEN", "FAIL", "PARTIAL", "ERROR"}
+CORNERS = ["typical", "slow_cold", "fast_hot"]
+CORNER_HEADER = "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | View | Status |"
 
 
 def read_verdict(report_path):
@@ -31,15 +36,66 @@ def read_table(table_path):
     return lines
 
 
+def row_names(config_path):
+    """Row text (about) to row name, from a configuration and the files it includes."""
+    config_path = Path(config_path)
+    data = tomllib.loads(config_path.read_text())
+    includes = data.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    names = {}
+    for include in includes:
+        names.update(row_names(ROOT / include))
+    for row in data.get("spec", []):
+        names[row["about"]] = row["name"]
+    return names
+
+
+def read_values(values_path):
+    """{row name: {corner: [(value, view)]}} from a run's values.csv."""
+    values = {}
+    with open(values_path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise ValueError(f"{values_path}: not a sign-off values table")
+        for line in reader:
+            value = float(line["value"])
+            if not math.isfinite(value):
+                raise ValueError(f"{values_path}: {line['row']} at {line['where']} is not finite")
+            corner = line["where"].split()[0]
+            values.setdefault(line["row"], {}).setdefault(corner, []).append((value, line["netlist"]))
+    return values
+
+
+def spread(numbers):
+    low, high = min(numbers), max(numbers)
+    return f"{low:.4g}" if f"{low:.4g}" == f"{high:.4g}" else f"{low:.4g} to {high:.4g}"
+
+
+def corner_table(table, names, values):
+    """The run's table with one column per corner: the value there, or its spread over samples."""
+    lines = [CORNER_HEADER, "|" + "---|" * CORNER_HEADER.count(" | ") + "---|"]
+    for line in table[2:]:
+        about, limit, _, unit, _, _, _, status = [cell.strip() for cell in line.strip("|").split("|")]
+        if about not in names:
+            raise ValueError(f"row '{about}' is in no configuration")
+        found = values.get(names[about], {})
+        cells = [spread([value for value, _ in found[corner]]) if corner in found else "" for corner in CORNERS]
+        views = sorted({view for entries in found.values() for _, view in entries})
+        lines.append("| " + " | ".join([about, limit, unit, *cells, ", ".join(views), status]) + " |")
+    return lines
+
+
 def section(name, verdict, version, table, config, where=""):
     place = f" {where}" if where else ""
     return "\n".join(
         [
             BEGIN,
             f"From the last whole run, `signoff run {config}`{place} (signoff {version}), verdict "
-            f"SIGNOFF {verdict} for `{name}`. Every figure comes from the schematic, because no block "
-            "is drawn yet, and the noise row is an estimate from `.noise`. Rows that are not met "
-            "are listed with their reasons in `signoff/pending`.",
+            f"SIGNOFF {verdict} for `{name}`. Each corner's column gives the value there, or its "
+            "spread over mismatch samples and signals. The view column says which netlist the "
+            "figures come from, and the noise row is an estimate from `.noise`. Rows that are not "
+            "met are listed with their reasons in `signoff/pending`.",
             "",
             *table,
             END,
@@ -65,7 +121,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     run = Path(args.run)
     name, verdict, version = read_verdict(run / "report.json")
-    table = read_table(run / "spec" / "table.md")
+    table = corner_table(read_table(run / "spec" / "table.md"), row_names(ROOT / args.config),
+                         read_values(run / "spec" / "values.csv"))
     readme = Path(args.readme)
     readme.write_text(rewrite(readme.read_text(), section(name, verdict, version, table, args.config, args.where)))
     print(f"README results from {run}: SIGNOFF {verdict}")

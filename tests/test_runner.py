@@ -229,3 +229,44 @@ def test_failing_pass_fails(tmp_path, monkeypatch):
 def test_unknown_bench_is_refused():
     assert runner.main(["nothing"]) == 2
     assert runner.main(["readout"]) == 2
+
+
+HEADER = "* run at tt, 1.2 V, 27 C\n.lib models.lib mos_tt\n.option seed=1\n.temp 27\n.param vdd=1.2\n"
+
+
+def test_header_is_moved_to_the_hot_temperature():
+    hot = runner.header_at(HEADER, 85)
+    assert ".temp 85\n" in hot
+    assert ".temp 27" not in hot
+    assert hot.replace(".temp 85", ".temp 27") == HEADER
+
+
+@pytest.mark.parametrize("text", [HEADER.replace(".temp 27\n", ""), HEADER + ".temp 40\n"])
+def test_header_without_a_single_temperature_fails(text):
+    with pytest.raises(runner.BenchError):
+        runner.header_at(text, 85)
+
+
+@pytest.mark.parametrize("average, scale, expected", [(0.024, 12.0, 2.0), (-0.012, 12.0, -1.0), (0.024, 6.0, 4.0)])
+def test_held_residual_in_ff_keeps_its_sign(average, scale, expected):
+    assert runner.held_residual_ff(average, scale) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("scale", [0.0, -12.0, float("nan")])
+def test_held_residual_needs_a_positive_scale(scale):
+    with pytest.raises(runner.BenchError):
+        runner.held_residual_ff(0.01, scale)
+
+
+def test_held_setting_keeps_code_and_duty_and_steps_the_signal():
+    lines, stop = runner.setting_stimulus([(21, 7, 0), (21, 7, 30)], 1)
+    sources = {line.split()[0]: line for line in lines}
+    assert sources["Vcode0"].endswith("pwl(0 {vdd})")
+    assert sources["Vcode1"].endswith("pwl(0 0)")
+    assert sources["Vcode5"].endswith("{vdd}")
+    assert sources["Vduty0"].endswith("pwl(0 {vdd})")
+    assert sources["Vduty3"].endswith("pwl(0 0)")
+    change = runner.change_us(1) + 1
+    assert f"{change:g}u 0 {change + 0.01:g}u 30" in sources["Vsignal"]
+    assert stop == runner.FIRST_CYCLE + runner.SETTING_CYCLES + 1 + runner.STEP_CYCLES
+

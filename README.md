@@ -167,7 +167,8 @@ The project needs these tools on the machine:
 | ngspice 45 with d_cosim and ivlng | every bench; the calibration logic runs inside ngspice through Icarus |
 | Icarus Verilog | compiles `rtl/` for the co-simulation |
 | IHP SG13G2 under `$PDK_ROOT` | device models and standard cells |
-| Python 3 with venv, make | the sizing tables, the bench generator and the tests |
+| Python 3 with venv, make | the sizing tables, the bench generator, the layout script (gdstk) and the tests |
+| Magic, Netgen, KLayout | run by `signoff` for the extraction, LVS and DRC of the drawn array |
 
 ## Commands
 
@@ -179,6 +180,10 @@ Each command sets up what it needs on a fresh machine:
 | `make test` | builds everything and runs the project's own tests (pytest) |
 | `make signoff` | the whole sign-off, `signoff run signoff/semicap_trim.toml` |
 | `make results` | rewrites the results table above from the last sign-off run |
+| `make cpu` | rewrites the CPU table above from the same run |
+| `make layout` | draws `cal_array` (`build/layout/cal_array.gds`) and extracts it (`build/extracted/cal_array.spice`) |
+| `make crossings` | each block's short benches at the crossings of the ranges, and one whole trim fast and hot at 1.08 V; writes `doc/crossings.rst` |
+| `make range` | whole trims at +240 and -240 fF at slow_cold and fast_hot; writes `doc/range_runs.rst` |
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, prints `signoff/pending` and runs
 `signoff run` on each configuration in `signoff/`.
@@ -188,9 +193,11 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, prints `signof
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per leaf cell, and the top `semicap_trim` that only wires them |
+| `layout/` | the gdstk script that draws `cal_array` |
+| `runs/` | the configuration of the crossing corners, used by `make crossings` only |
 | `rtl/` | the calibration logic and its co-simulation wrapper |
 | `benches/` | plain ngspice decks, one per bench of the sign-off configuration |
 | `scripts/` | gm/ID tables from ngspice sweeps, the `steps` deck generator, the README table |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
+| `signoff/` | the configurations (`semicap_trim`, the whole circuit; `cal_array`, the drawn array), the copy of the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
 | `tests/` | pytest tests; `tests/cases/` holds decks the project wrote for them |
