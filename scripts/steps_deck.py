@@ -94,24 +94,25 @@ t_stop = CYCLES
 first = WARMUP
 lines += f""".control
 save v(qd) v(vref_src)
-tran 10n {t_stop:g}u 0 50n
+tran 5n {t_stop:g}u 0 50n
+linearize v(qd) v(vref_src)
 
-* charge at the end of every phase 1 and phase 2, cycle j at j + 0.495 us and j + 0.95 us
+* charge at the end of every phase 1 and phase 2, cycle j at j + 0.495 us and j + 0.95 us, on the
+* 5 ns grid of the step above (the 50 ns limit sets the internal step)
 * The sources hold the summing nodes through both phases, so the charge of a code change in
 * phase 1 reaches them too. Only the mass step of phase 2 is counted. The phase-1 reading is
 * taken where the integrator's S_u opens, 3 ns before the plates are released. A reading 50 ns
 * earlier took in the leakage of every idle group's off mass switch from the held summing node
 * into the grounded mass (8 nA for a group of 8 fast and hot), which the OTA absorbs in phase 1.
+* The readings stay vectors: qd also carries the summing nodes' DC leakage times 1 Tohm from the
+* operating point, over a kilovolt fast and hot with mismatch, and a printed figure of seven
+* digits would lose the steps in it.
 let phase1_end = vector({CYCLES})
 let phase2_end = vector({CYCLES})
 let j = 0
 while j < {CYCLES}
-  let t_read = j*1e-6 + 495e-9
-  meas tran charge_read find v(qd) at=$&t_read
-  let phase1_end[j] = charge_read
-  let t_read = j*1e-6 + 950e-9
-  meas tran charge_read find v(qd) at=$&t_read
-  let phase2_end[j] = charge_read
+  let phase1_end[j] = v(qd)[200*j + 99]
+  let phase2_end[j] = v(qd)[200*j + 190]
   let j = j + 1
 end
 

@@ -80,13 +80,33 @@ adds the calibration logic.
 | cell | ports | contents |
 |---|---|---|
 | `excitation` | mass sense_p sense_n vref vcm phi1 phi2 vdd vss | mass and replica plate drivers, 0.57 pF replicas, `vcm` divider, `vref` and `vcm` decoupling |
-| `cal_array` | sense_p sense_n bp_p0..5 bp_n0..5 vss | 2 x 31 cap_cmim units of 9.3 fF in groups of 1, 2, 4, 8, 8, 8 |
+| `cal_array` | sense_p sense_n bp_p0..5 bp_n0..5 vss | 2 x 31 cap_cmim units of 9.3 fF in groups of 1, 2, 4, 8, 8, 8; drawn (see Layout) |
 | `cal_switches` | bp_p0..5 bp_n0..5 sense_p sense_n mass sel_p0..5 sel_n0..5 vdd vss | per group, a gate from the bottom plate to `mass` and a short to its own stator |
 | `ota` | inp inn outp outn vcm ibias phi1 phi2 vdd vss | PMOS-input folded cascode with gain-boosted NMOS cascodes and switched-capacitor CMFB |
 | `feedback` | sense_p sense_n out_p out_n vcm az fbc cal rst2 vdd vss | 50 fF and 200 fF feedback, S_u (T-switch), S_o (transmission gate with dummies), connect and reset switches of the 200 fF |
 | `comparator` | inp inn strobe out vdd vss | PMOS preamplifier and StrongARM latch with a set-reset output |
 | `phases` | clk hold cal wrst phi1 phi2 az fbc rst2 strobe lclk vdd vss | non-overlapping phases with the phase-1 skip, switch controls, strobe and `lclk` |
 | `trim_ctrl_cosim` | clk rst_n start decision load code_in0..5 duty_in0..3, sel_p0..5 sel_n0..5 cal wrst hold done out_of_range code0..5 duty0..3 vdd vss | `rtl/trim_ctrl.sv` in Icarus through d_cosim, with kit buffers on the lines that reach switches |
+
+## Layout
+
+`cal_array` is the one drawn block. `layout/cal_array.py` draws it with gdstk: the 62 units and
+2 spare units sit in an 8 x 8 checkerboard of the two sides inside a ring of 36 dummies, and
+every group lies symmetrically about the centre. The top plates join the two summing-node buses,
+a comb on TopMetal1, and each top plate covers its whole Metal5 bottom plate. The bottom plates
+leave on Metal3 tracks between vss walls, over a vss plane on Metal4, and a substrate ring ties
+the substrate to vss, so no bottom-plate net couples to another or to the other side's bus. The
+unit is 2.39 um square, which with the 0.35 fF of top-plate fringe gives 9.3 fF.
+
+![cal_array layout](doc/figures/cal_array.png)
+
+`signoff/cal_array.toml` judges the drawn array alone: DRC in the kit's KLayout deck, LVS, a
+capacitance-only extraction and two own rows from `benches/array_steps.sp` (every coarse step of
+the extracted array within 7.8 to 11 fF, and the p and n totals at code 31 within 3 fF). Its
+planted fault moves one unit's bottom plate to the wrong group, which LVS refuses.
+`signoff/semicap_trim.toml` simulates the extracted array (`build/extracted/cal_array.spice`,
+made by `make layout`) in every bench. Area 6011 um2 (70.6 x 85.1 um), from the run of
+`signoff run signoff/cal_array.toml` at commit b1e1a13.
 
 ## Results
 
