@@ -43,7 +43,7 @@ test: build
 
 # whole-circuit trim at typical: prints code, duty, residual and scale factor
 trim: build
-	signoff sim $(CONFIG) trim --corner typical --at mismatch_ff=200
+	signoff sim $(CONFIG) trim --corner typical --samples 0 --at mismatch_ff=200
 
 # Records outside CI: each block's short benches at the crossings of the ranges, and one whole
 # trim fast and hot at 1.08 V; then trims at +/-240 fF at the two named corners. A bench that

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Command benches on the whole circuit that need more than one ngspice run.
 
-codes: fixed code pairs and duties, one run per pair. drift: a trim at the corner's temperature,
-then the code and duty found held in fixed-code mode at that temperature and at 85 C.
+codes: fixed code pairs and duties, one run per pair. trim: the search on transistors for the
+row's mismatch. drift: a trim at the corner's temperature, then the code and duty found held in
+fixed-code mode at that temperature and at 85 C.
 
 The calibration logic runs in Icarus through d_cosim, which cannot be started twice in one
 ngspice session, so every pass is its own ngspice run. Each pass deck is the sign-off header and
@@ -109,13 +110,13 @@ def setting_stimulus(settings, sign):
     return lines, stop_us
 
 
-def pass_deck(body_path, params, variables, lines, header, netlist, root=ROOT):
+def pass_deck(body_path, params, variables, lines, header, netlist, root=ROOT, commands=()):
     body = Path(body_path).read_text().replace("$ROOT", str(root)).splitlines()
     title = body[0]
     deck = [title, f".include {header}", f".include {netlist}"]
     deck += [f".param {name} = {value}" for name, value in params.items()]
     deck += lines
-    deck += [".control"] + [f"set {name} = {value}" for name, value in variables.items()] + [".endc"]
+    deck += [".control", *commands] + [f"set {name} = {value}" for name, value in variables.items()] + [".endc"]
     deck += body[1:]
     return "\n".join(deck) + "\n"
 
@@ -137,33 +138,76 @@ def start_pass(name, deck_text):
 
 
 def finish_pass(started):
+    """Log text and return code of a started pass."""
     name, log, process = started
     returncode = process.wait()
     log.close()
-    text = Path(log.name).read_text(errors="replace")
-    if returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {returncode}, see {name}.log")
-    return text
+    return Path(log.name).read_text(errors="replace"), returncode
 
 
-def run_passes(decks, parallel=PARALLEL):
-    """Runs (name, deck) pairs at most parallel at a time; the logs in the same order."""
-    logs, running = {}, []
+def run_all(decks, parallel=PARALLEL):
+    """Runs (name, deck) pairs at most parallel at a time; (log, return code) of each, in order."""
+    results, running = {}, []
     try:
         for name, text in decks:
             if len(running) == parallel:
                 started = running.pop(0)
-                logs[started[0]] = finish_pass(started)
+                results[started[0]] = finish_pass(started)
             running.append(start_pass(name, text))
         while running:
             started = running.pop(0)
-            logs[started[0]] = finish_pass(started)
+            results[started[0]] = finish_pass(started)
     finally:
         for _, log, process in running:
             process.kill()
             process.wait()
             log.close()
-    return [logs[name] for name, _ in decks]
+    return [results[name] for name, _ in decks]
+
+
+def run_passes(decks, parallel=PARALLEL):
+    """Logs of the passes in order; any pass that fails fails the bench."""
+    logs = []
+    for (name, _), (text, returncode) in zip(decks, run_all(decks, parallel)):
+        if returncode != 0:
+            raise BenchError(f"{name}: ngspice exited with {returncode}, see {name}.log")
+        logs.append(text)
+    return logs
+
+
+# A transient that stops with a timestep too small is run once more with a little more backward
+# Euler in the trapezoidal rule. Such stops come and go with small numerical changes (see the
+# design notes), and the second run is a whole run like the first.
+RETRY_COMMANDS = ("option xmu=0.3",)
+STOPPED = re.compile(r"^transient stopped at (\S+)\s*$", re.M)
+
+
+def run_with_retry(decks, retry_decks, parallel=PARALLEL, run=None):
+    """Logs of the passes in order, and the stop time in us of each pass that was run again.
+
+    A pass that stopped is run once more from retry_decks (same order); its log is the stopped
+    run's log followed by the second run's. Any other failure, or a second stop, fails the bench.
+    """
+    run = run or run_all
+    results = run(decks, parallel)
+    stops, again = {}, []
+    for index, ((name, _), (text, returncode)) in enumerate(zip(decks, results)):
+        if returncode == 0:
+            continue
+        found = STOPPED.search(text)
+        if not found:
+            raise BenchError(f"{name}: ngspice exited with {returncode}, see {name}.log")
+        stops[name] = float(found.group(1)) * 1e6
+        again.append(index)
+    logs = [text for text, _ in results]
+    if again:
+        second = run([retry_decks[index] for index in again], parallel)
+        for index, (text, returncode) in zip(again, second):
+            retry_name = retry_decks[index][0]
+            if returncode != 0:
+                raise BenchError(f"{retry_name}: ngspice exited with {returncode}, see {retry_name}.log")
+            logs[index] = logs[index] + "\n" + text
+    return logs, stops
 
 
 def duty_errors(averages, duties, scale_mv_per_ff):
@@ -183,9 +227,21 @@ def duty_errors(averages, duties, scale_mv_per_ff):
     return errors
 
 
+def with_retry(name, body, params, variables, lines, header, netlist):
+    """A pass and its second try, as (name, deck) pairs."""
+    return ((name, pass_deck(body, params, variables, lines, header, netlist)),
+            (f"{name}_again", pass_deck(body, params, variables, lines, header, netlist, commands=RETRY_COMMANDS)))
+
+
+def print_stops(stops):
+    print(f"passes_run_again = {len(stops)}")
+    for name, stopped in stops.items():
+        print(f"{name}_first_stop_us = {stopped:.6g}")
+
+
 def codes():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    decks = []
+    decks, retries = [], []
     for index, (code, sign, duties) in enumerate(PAIRS):
         # the mismatch that the pair's codes trim, so the output stays near zero
         mismatch = (1 - 2 * sign) * (code + 0.5) * UNIT_FF
@@ -193,9 +249,11 @@ def codes():
         params = {"mismatch_ff": f"{mismatch:.4f}"}
         variables = {"stop": f"{stop_us}e-6", "first_cycle": FIRST_CYCLE, "setting_cycles": SETTING_CYCLES,
                      "settings": len(duties) + 2, "step_cycles": STEP_CYCLES, "signal_ff": SIGNAL_FF}
-        decks.append((f"pair{index}", pass_deck(ROOT / "benches" / "codes_pair.sp", params, variables, lines,
-                                                header, netlist)))
-    logs = run_passes(decks)
+        first, again = with_retry(f"pair{index}", ROOT / "benches" / "codes_pair.sp", params, variables, lines,
+                                  header, netlist)
+        decks.append(first)
+        retries.append(again)
+    logs, stops = run_with_retry(decks, retries)
 
     worst = 0.0
     blocks = []
@@ -211,7 +269,19 @@ def codes():
         print(f"unit_kit_ff = {unit:.5g}")
         worst = max(worst, *errors)
     print(f"duty_error_ff = {worst:.5g}")
+    print_stops(stops)
     print(cost.report(cost.totals(blocks)))
+
+
+def trim():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    params = {"mismatch_ff": os.environ["SIGNOFF_MISMATCH_FF"]}
+    first, again = with_retry("trim", ROOT / "benches" / "trim.sp", params, {}, [], header, netlist)
+    (text,), stops = run_with_retry([first], [again], parallel=1)
+    for name, value in parse_figures(text).items():
+        print(f"{name} = {value:.6g}")
+    print_stops(stops)
+    print(cost.report(cost.totals(cost.parse(text))))
 
 
 DRIFT_MISMATCH_FF = 200
@@ -239,8 +309,8 @@ def drift():
     params = {"mismatch_ff": DRIFT_MISMATCH_FF}
 
     # trim at the corner's own temperature
-    trim_deck = pass_deck(ROOT / "benches" / "trim.sp", params, {}, [], header, netlist)
-    (trim_log,) = run_passes([("trim", trim_deck)])
+    first, again = with_retry("trim", ROOT / "benches" / "trim.sp", params, {}, [], header, netlist)
+    (trim_log,), stops = run_with_retry([first], [again], parallel=1)
     trim_figures = parse_figures(trim_log)
     sign, magnitude, duty, trim_residual = require(
         trim_figures, ["code_sign", "code_magnitude", "duty", "residual_signed_ff"], "trim")
@@ -254,8 +324,10 @@ def drift():
     variables = {"stop": f"{stop_us}e-6", "first_cycle": FIRST_CYCLE, "setting_cycles": SETTING_CYCLES,
                  "settings": 1, "step_cycles": STEP_CYCLES, "signal_ff": SIGNAL_FF}
     body = ROOT / "benches" / "codes_pair.sp"
-    held_logs = run_passes([("held", pass_deck(body, params, variables, lines, header, netlist)),
-                            ("held_hot", pass_deck(body, params, variables, lines, str(hot_header), netlist))])
+    held = with_retry("held", body, params, variables, lines, header, netlist)
+    held_hot = with_retry("held_hot", body, params, variables, lines, str(hot_header), netlist)
+    held_logs, held_stops = run_with_retry([held[0], held_hot[0]], [held[1], held_hot[1]])
+    stops.update(held_stops)
     residuals = []
     for name, text in zip(("held", "held_hot"), held_logs):
         average, scale = require(parse_figures(text), ["average0_v", "scale_factor_mv_per_ff"], name)
@@ -270,10 +342,11 @@ def drift():
     print(f"held_residual_ff = {residuals[0]:.5g}")
     print(f"hot_residual_ff = {residuals[1]:.5g}")
     print(f"offset_shift_ff = {abs(residuals[1] - residuals[0]):.5g}")
+    print_stops(stops)
     print(cost.report(cost.totals(blocks)))
 
 
-BENCHES = {"codes": codes, "drift": drift}
+BENCHES = {"codes": codes, "drift": drift, "trim": trim}
 
 
 def main(argv=None):

@@ -246,6 +246,14 @@ Transient tolerance for speed
    simulated microsecond is not met (4.8 s). The integration setting of both decks now sits in
    one include, ``benches/cosim.inc``.
 
+Second try after a stop
+   With the extracted array the ``codes`` pair at c = 3 stopped at 55.504 us with a timestep too
+   small (node ``clk``), where the schematic array had run through. Such stops move with any
+   small numerical change, so the command benches (``trim``, ``codes``, ``drift``) now run a pass
+   that stops once more with ``xmu`` 0.3 in place of 0.4, and print how many passes ran again and
+   where each first stopped. A pass that stops twice, or fails in any other way, still fails the
+   bench. ``trim`` became a command for this, one ngspice run per case as before.
+
 Cheaper steps
    ``steps`` ran Gear with a 10 ns step limit, 93 s of CPU at typical for 67 cycles. The damped
    trapezoidal rule with a 50 ns limit takes 44 s and reads every figure within 0.01 fF of it
@@ -299,4 +307,13 @@ Unit size with its fringe
    slow_cold, 0.45 fF from the 11 fF limit before mismatch). The unit is now 2.39 um square
    (8.95 fF of MIM), so that with its fringe it is again 9.3 fF. ``steps`` on the extracted array
    then reads 9.365 to 9.368 fF at typical, 10.228 fF at slow_cold and 8.42 to 8.58 fF at
-   fast_hot, with ranges of 290, 317 and 264 fF.
+   fast_hot, with ranges of 290, 317 and 264 fF. With the ten mismatch samples of each corner
+   (``signoff sim signoff/semicap_trim.toml steps`` with the steps deck of commit 5a1ffcc) every step
+   lies within 8.07 fF (fast_hot) and 10.76 fF (slow_cold), and the smaller range is 263.8 fF.
+
+Printed figures lose the steps
+   The first readings of the phase-1 charge through ``meas`` quantised the steps of the mismatch
+   samples to sixths of a femtofarad fast and hot. The measuring node integrates the summing
+   nodes' DC leakage through 1 Tohm from the operating point, over a kilovolt with mismatch, and
+   ``meas`` keeps the seven digits that it prints. The deck now reads the charge from the
+   linearised vector on a 5 ns grid.

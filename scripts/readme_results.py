@@ -93,9 +93,11 @@ def section(name, verdict, version, table, config, where=""):
             BEGIN,
             f"From the last whole run, `signoff run {config}`{place} (signoff {version}), verdict "
             f"SIGNOFF {verdict} for `{name}`. Each corner's column gives the value there, or its "
-            "spread over mismatch samples and signals. The view column says which netlist the "
-            "figures come from, and the noise row is an estimate from `.noise`. Rows that are not "
-            "met are listed with their reasons in `signoff/pending`.",
+            "spread over mismatch samples and signals. Every bench simulates the extracted "
+            "`cal_array` (`build/extracted/cal_array.spice`, from `make layout`) with the "
+            "schematics of the other cells. The view column gives signoff's own label for that "
+            "configuration, which is schematic. The noise row is an estimate from `.noise`. "
+            "Rows that are not met are listed with their reasons in `signoff/pending`.",
             "",
             *table,
             END,

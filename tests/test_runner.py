@@ -270,3 +270,54 @@ def test_held_setting_keeps_code_and_duty_and_steps_the_signal():
     assert f"{change:g}u 0 {change + 0.01:g}u 30" in sources["Vsignal"]
     assert stop == runner.FIRST_CYCLE + runner.SETTING_CYCLES + 1 + runner.STEP_CYCLES
 
+
+
+def fake_runs(outcomes):
+    """A stand-in for run_all: outcomes maps a pass name to its (log, return code); calls are recorded."""
+    calls = []
+
+    def run(decks, parallel):
+        calls.append([name for name, _ in decks])
+        return [outcomes[name] for name, _ in decks]
+
+    return run, calls
+
+
+STOPPED_LOG = "transient_us = 55.5\ntransient stopped at 5.55041E-05\n"
+
+
+def test_passes_that_run_through_are_not_repeated():
+    run, calls = fake_runs({"a": ("x = 1\n", 0), "b": ("x = 2\n", 0)})
+    logs, stops = runner.run_with_retry([("a", ""), ("b", "")], [("a_again", ""), ("b_again", "")], run=run)
+    assert logs == ["x = 1\n", "x = 2\n"]
+    assert stops == {}
+    assert calls == [["a", "b"]]
+
+
+def test_stopped_pass_runs_again_and_keeps_both_logs():
+    run, calls = fake_runs({"a": ("x = 1\n", 0), "b": (STOPPED_LOG, 1), "b_again": ("x = 3\n", 0)})
+    logs, stops = runner.run_with_retry([("a", ""), ("b", "")], [("a_again", ""), ("b_again", "")], run=run)
+    assert calls == [["a", "b"], ["b_again"]]
+    assert logs[0] == "x = 1\n"
+    assert logs[1].startswith(STOPPED_LOG) and logs[1].endswith("x = 3\n")
+    assert runner.parse_figures(logs[1])["x"] == 3
+    assert stops == {"b": pytest.approx(55.5041)}
+
+
+def test_second_try_decks_keep_the_first_ones_and_add_the_damping(tmp_path):
+    body = tmp_path / "body.sp"
+    body.write_text("title\n.control\ntran 1n 1u\n.endc\n.end\n")
+    first, again = runner.with_retry("trim", body, {"mismatch_ff": 200}, {}, [], "h.spice", "n.spice")
+    assert first[0] == "trim" and again[0] == "trim_again"
+    assert "option xmu=0.3" not in first[1]
+    assert again[1] == first[1].replace(".control\n", ".control\noption xmu=0.3\n", 1)
+
+
+@pytest.mark.parametrize("outcomes", [
+    {"a": ("search did not finish by cycle 199\n", 1)},
+    {"a": (STOPPED_LOG, 1), "a_again": (STOPPED_LOG, 1)},
+])
+def test_other_failures_and_second_stops_fail(outcomes):
+    run, _ = fake_runs(outcomes)
+    with pytest.raises(runner.BenchError):
+        runner.run_with_retry([("a", "")], [("a_again", "")], run=run)
