@@ -317,3 +317,11 @@ Printed figures lose the steps
    nodes' DC leakage through 1 Tohm from the operating point, over a kilovolt with mismatch, and
    ``meas`` keeps the seven digits that it prints. The deck now reads the charge from the
    linearised vector on a 5 ns grid.
+
+Whole trims on the extracted array
+   In the whole run of the working tree at commit b1e1a13 ten of the twelve trims ran through
+   with residuals of 0.04 to 0.63 fF (typical 0.04 to 0.14 fF, slow_cold 0.22 and 0.33 fF,
+   fast_hot 0.15 to 0.63 fF) and scale factors of 10.8 to 12.9 mV/fF. Both slow_cold runs of
+   sample 2 stopped with a timestep too small (+200 fF at 72 us, node ``vref``; -150 fF at
+   153 us), and their second tries with ``xmu`` 0.3 both stopped at 77.006 us, the strobe of the
+   fourth decision cycle. The two rows stay in ``signoff/pending``.

@@ -27,7 +27,8 @@ name a part that is still on ``signoff/pending``.
      - ``trim`` rows residual_offset and trimmed_scale_factor at every corner with mismatch;
        ``trim`` prints the last calibration window's residual next to the readout residual.
        ``make range`` trims +240 and -240 fF at fast_hot and slow_cold and records the result in
-       ``doc/range_runs.rst``.
+       ``doc/range_runs.rst``. At commit fc1fa03 every run ended inside the array (codes 23 and
+       26 of 31) with residuals of 0.22 to 0.51 fF.
    * - F2
      - At fast_hot with +240 fF and a large OTA offset the coarse search ends at code 31 and the
        duty search would wrap to code 0 or clamp.

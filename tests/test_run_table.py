@@ -76,3 +76,13 @@ def test_written_record_names_its_run(tmp_path):
     text = out.read_text()
     assert text.startswith("Crossings\n=========\n\nrun at abc\n")
     assert "cm_error_mv 3.25" in text
+
+
+def test_command_bench_log_is_read(tmp_path):
+    folder = tmp_path / "spec" / "trim" / "fast_hot_mismatch_ff_240.0"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("code_sign = 0\ncode_magnitude = 26\nduty = 12\nresidual_offset_ff = 0.51\n"
+                                        "window_residual_ff = -0.18\nscale_factor_mv_per_ff = 12.8\n")
+    case, values, failure = run_table.case_result("trim", folder)
+    assert failure == ""
+    assert values["code_magnitude"] == 26 and values["residual_offset_ff"] == 0.51

@@ -155,9 +155,11 @@ sampled at the end of phase 1 and 0.016 fF at the end of phase 2.
 ## CPU time
 
 Every whole-circuit bench prints ngspice's own count of accepted and rejected time points and
-the CPU seconds of its transients (`benches/cost.py`), and the other decks print ngspice's
-analysis time. `make cpu` (`scripts/cpu_table.py`) is meant to write the table below from the
-run folders of the last whole sign-off run, one ngspice run on one thread each.
+the seconds of its transients (`benches/cost.py`), and the other decks print ngspice's total
+analysis time (`rusage time`). `make cpu` (`scripts/cpu_table.py`) writes the table below from
+the run folders of the last whole sign-off run, one ngspice run on one thread each. ngspice
+takes these times from the clock while it analyses, so with every core busy they read above the
+process CPU time.
 
 <!-- cpu begin -->
 Typed in from the run through `.ci/run` at commit e583ea1 (8 jobs on 8 cores), because `make cpu`
