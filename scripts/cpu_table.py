@@ -16,6 +16,8 @@ END = "<!-- cpu end -->"
 # whole-circuit runs print benches/cost.py's sum, every other deck ngspice's own analysis time
 COST = re.compile(r"^\s*cost_cpu_s\s*=\s*(\S+)\s*$", re.M)
 ANALYSIS = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)\s*$", re.M)
+# a command bench that failed prints no sum, but each of its ngspice passes printed its transients
+TRANSIENT = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$", re.M)
 
 
 class TableError(ValueError):
@@ -40,6 +42,12 @@ def run_cpu_s(folder):
                 except ValueError as error:
                     raise TableError(f"{log}: {error}") from error
     log = folder / "run.log"
+    if not log.is_file() and (folder / "command.log").is_file():
+        passes = [path for path in sorted(folder.glob("*.log")) if path.name not in ("command.log", "post.log")]
+        times = [seconds(text, path) for path in passes for text in TRANSIENT.findall(path.read_text(errors="replace"))]
+        if not times:
+            raise TableError(f"{folder}: a failed command with no transient time in its passes")
+        return sum(times)
     if not log.is_file():
         raise TableError(f"{folder}: no run.log")
     found = ANALYSIS.findall(log.read_text(errors="replace"))

@@ -95,3 +95,19 @@ def test_readme_without_section_fails(tmp_path):
     readme.write_text("# title\n")
     spec_tree(tmp_path)
     assert cpu_table.main(["--run", str(tmp_path / "run"), "--readme", str(readme), "--note", "n"]) == 1
+
+
+def test_failed_command_counts_its_passes(tmp_path):
+    spec = spec_tree(tmp_path)
+    folder = spec / "drift" / "typical"
+    write(folder, "command.log", "drift failed: trim_again: ngspice exited with 1\n")
+    write(folder, "trim.log", "Transient analysis time = 300\ntransient stopped at 1e-4\n")
+    write(folder, "trim_again.log", "Transient analysis time = 120\n")
+    assert cpu_table.collect(spec)["drift"] == [420.0]
+
+
+def test_failed_command_without_times_fails(tmp_path):
+    spec = spec_tree(tmp_path)
+    write(spec / "drift" / "typical", "command.log", "drift failed: header\n")
+    with pytest.raises(cpu_table.TableError):
+        cpu_table.collect(spec)
