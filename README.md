@@ -111,35 +111,41 @@ made by `make layout`) in every bench. Area 6011 um2 (70.6 x 85.1 um), from the 
 ## Results
 
 <!-- results begin -->
-From the last whole run, `signoff run signoff/semicap_trim.toml` in a fresh clone of commit e583ea1 through `.ci/run` with an empty HOME (signoff 1.6c), verdict SIGNOFF FAIL for `semicap_trim`. Every figure comes from the schematic, because no block is drawn yet, and the noise row is an estimate from `.noise`. Rows that are not met are listed with their reasons in `signoff/pending`.
+From the last whole run, `signoff run signoff/semicap_trim.toml` in a fresh clone of commit fc1fa03 through `.ci/run` with an empty HOME (signoff 1.6c), verdict SIGNOFF OPEN for `semicap_trim`. Each corner's column gives the value there, or its spread over mismatch samples and signals. Every bench simulates the extracted `cal_array` (`build/extracted/cal_array.spice`, from `make layout`) with the schematics of the other cells. The view column gives signoff's own label for that configuration, which is schematic. The noise row is an estimate from `.noise`. Rows that are not met are listed with their reasons in `signoff/pending`.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+| Row | Limit | Unit | typical | slow_cold | fast_hot | View | Status |
 |---|---|---|---|---|---|---|---|
-| Scale factor, differential output per fF of electrode difference | at least 10.2, at most 13.8 | 10.858 | mV/fF | slow_cold | 10.858 | 12.829 | met on the schematic |
-| Settling error 400 ns after a 360 mV output step, 0.5 pF ADC load | at most 0.5 | 0.15194 | % | slow_cold | 0.15194 | 0.15194 | met on the schematic |
-| Supply current in readout, from a transient | at most 400 | 211 | uA | typical | 211 | 211 | met on the schematic |
-| Loop phase margin, 50 fF feedback, sensor and ADC load | at least 55 | 90.199 | deg | typical | 90.199 | 90.305 | met on the schematic |
-| Loop phase margin, calibration feedback with the 200 fF capacitor, sensor and ADC load | at least 55 | 80.609 | deg | slow_cold | 80.609 | 86.302 | met on the schematic |
-| Common-mode feedback loop phase margin | at least 45 | 87.549 | deg | typical | 87.549 | 88.087 | met on the schematic |
-| Output common-mode error 10 us after the supply ramp, clock running | at most 20 | 17.232 | mV | slow_cold | 10.636 | 17.232 | met on the schematic |
-| Input-referred noise, 1 Hz to 10 kHz, estimated from .noise | at most 0.2 | 0.063773 | fF | slow_cold | 0.062074 | 0.063773 | met on the schematic |
-| Smallest coarse step, equivalent capacitance, with mismatch | at least 7.8 | 7.5062 | fF | fast_hot sample 7 | 7.5062 | 10.079 | missed on the schematic |
-| Largest coarse step, equivalent capacitance, with mismatch | at most 11 | 10.551 | fF | slow_cold sample 3 | 8.786 | 10.551 | met on the schematic |
-| Fixed code pairs and duties against the computed charge, averaged over 16 cycles | at most 0.25 | 3.8908e-05 | fF | typical | 3.8908e-05 | 3.8908e-05 | met on the schematic |
-| Residual offset after trim, averaged over 16 cycles, whole circuit with mismatch | at most 1.5 |  | fF |  |  |  | not measured |
-| Scale factor for the 30 fF step after trim, whole circuit with mismatch | at least 10.2, at most 13.8 |  | mV/fF |  |  |  | not measured |
-| Trimmed offset shift from 27 C to 85 C without re-trim | at most 2 |  | fF |  |  |  | not measured (stretch) |
-| Model residual offset against the transistors | at most 0.5 |  | fF |  |  |  | not measured |
+| Scale factor, differential output per fF of electrode difference | at least 10.2, at most 13.8 | mV/fF | 11.87 | 10.83 | 13 | schematic | met on the schematic |
+| Settling error 400 ns after a 360 mV output step, 0.5 pF ADC load | at most 0.5 | % |  | 0.2482 |  | schematic | met on the schematic |
+| Supply current in readout, from a transient | at most 400 | uA | 211.1 |  |  | schematic | met on the schematic |
+| Loop phase margin, 50 fF feedback, sensor and ADC load | at least 55 | deg | 90.37 | 90.73 | 90.46 | schematic | met on the schematic |
+| Loop phase margin, calibration feedback with the 200 fF capacitor, sensor and ADC load | at least 55 | deg | 85.97 | 82.45 | 86.85 | schematic | met on the schematic |
+| Common-mode feedback loop phase margin | at least 45 | deg | 87.49 | 87.85 | 87.96 | schematic | met on the schematic |
+| Output common-mode error 10 us after the supply ramp, clock running | at most 20 | mV | 10.24 | 15.46 | 15.81 | schematic | met on the schematic |
+| Input-referred noise, 1 Hz to 10 kHz, estimated from .noise | at most 0.2 | fF | 0.06931 | 0.07137 | 0.07051 | schematic | met on the schematic |
+| Smallest coarse step, equivalent capacitance, with mismatch | at least 7.8 | fF | 9.007 to 9.319 | 9.836 to 10.14 | 8.071 to 8.388 | schematic | met on the schematic |
+| Largest coarse step, equivalent capacitance, with mismatch | at most 11 | fF | 9.456 to 9.852 | 10.33 to 10.76 | 8.572 to 8.889 | schematic | met on the schematic |
+| Fixed code pairs and duties against the computed charge, averaged over 16 cycles | at most 0.25 | fF | 0.0006362 |  |  | schematic | met on the schematic |
+| Residual offset after trim, averaged over 16 cycles, whole circuit with mismatch | at most 1.5 | fF |  |  |  |  | not measured |
+| Scale factor for the 30 fF step after trim, whole circuit with mismatch | at least 10.2, at most 13.8 | mV/fF |  |  |  |  | not measured |
+| Trimmed offset shift from 27 C to 85 C without re-trim | at most 2 | fF | 0.03046 |  |  | schematic | met on the schematic (stretch) |
+| Model residual offset against the transistors | at most 0.5 | fF |  |  |  |  | not measured |
 | Self-checking bench of the calibration logic around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Routing violations of the calibration logic in the kit's OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Smaller of the two signs' total equivalent capacitance at code 31, with mismatch | at least 254 | 263.67 | fF | fast_hot sample 9 | 263.67 | 316.41 | met on the schematic |
-| Phase margin of the phase-1 unity-gain loop through S_u, sensor and ADC load | at least 45 | 72.083 | deg | slow_cold | 72.083 | 79.066 | met on the schematic |
-| Largest on-resistance of S_o from 0.19 to 0.71 V | at most 10 | 3.6132 | kohm | slow_cold | 3.6132 | 3.6132 | met on the schematic |
-| Largest on-resistance of S_u from 0.19 to 0.71 V | at most 5 | 4.2592 | kohm | slow_cold | 4.2592 | 4.2592 | met on the schematic |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | ns |  |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | ns |  |  |  |  | not measured |
+| Smaller of the two signs' total equivalent capacitance at code 31, with mismatch | at least 254 | fF | 289.8 to 290.5 | 316.5 to 317.1 | 263.8 to 264.3 | schematic | met on the schematic |
+| Phase margin of the phase-1 unity-gain loop through S_u, sensor and ADC load | at least 45 | deg | 79.48 | 73.93 | 80.11 | schematic | met on the schematic |
+| Largest on-resistance of S_o from 0.19 to 0.71 V | at most 10 | kohm |  | 3.613 |  | schematic | met on the schematic |
+| Largest on-resistance of S_u from 0.19 to 0.71 V | at most 5 | kohm |  | 4.259 |  | schematic | met on the schematic |
 <!-- results end -->
+
+The two trim rows show no figure because two of their twelve runs stopped (slow_cold, sample 2,
++200 and -150 fF; see `signoff/pending`). The other ten runs of that CI run finished with
+residuals of 0.040 to 0.137 fF at typical, 0.216 and 0.333 fF at slow_cold and 0.150 to 0.627 fF
+at fast_hot, and trimmed scale factors of 11.84 to 11.89, 10.86 to 10.87 and 12.80 to 12.86 mV/fF
+(their `command.log` files).
 
 The two trim rows show no figure because one of the twelve trim runs (slow_cold, -150 fF,
 sample 2) stopped at 131.5 us with a timestep too small. The other eleven gave residuals of
@@ -162,21 +168,20 @@ takes these times from the clock while it analyses, so with every core busy they
 process CPU time.
 
 <!-- cpu begin -->
-Typed in from the run through `.ci/run` at commit e583ea1 (8 jobs on 8 cores), because `make cpu`
-fails on it: the short decks (`loop`, `noise`, `steps`, `switches`) printed no analysis time,
-since `rusage totaltime` prints nothing after `.ac`, `.noise` and `.dc` there. The whole
-`.ci/run` took 75 minutes and 400 CPU-minutes of process time, against the 200 CPU-minutes
-aimed at. The whole-circuit figures are ngspice's transient analysis time, which with the
-co-simulated logic reads above the process CPU time (an isolated trim at typical: 1134 s against
-1119 s, 4.8 s a simulated microsecond, against the 2 s aimed at).
+From the same run through `.ci/run` at commit fc1fa03, 8 jobs on 8 cores while the range and crossing runs shared the machine, so ngspice's times below (647 minutes in all) read well above the process time: the whole `.ci/run` took 93 minutes of wall time and 407 CPU-minutes, against the 200 CPU-minutes aimed at, so it would not stay within 120 minutes on 2 cores. The two failed trims count both their passes. A trim run alone at typical on the schematic array took 1119 s of CPU, 4.8 s a simulated microsecond against the 2 s aimed at (design notes, transient settings).
 
-| bench | runs | ngspice time a run (min) | in all (min) |
+| bench | runs | CPU a run (min) | CPU in all (min) |
 |---|---|---|---|
-| `trim` | 11 of 12 (one stopped) | 28.1 to 34.1 | 348.6 |
-| `codes` | 1 (4 pair runs, 3 side by side) | 60.1 | 60.1 |
-| `readout` | 3 | 5.2 to 5.5 | 16.2 |
-| `startup` | 3 | 1.4 to 1.7 | 4.7 |
-| `loop`, `noise`, `steps`, `switches` | 3, 3, 30, 1 | not recorded | |
+| `codes` | 1 | 82.1 | 82.1 |
+| `drift` | 1 | 67.3 | 67.3 |
+| `loop` | 3 | 1.0 to 1.2 | 3.2 |
+| `noise` | 3 | 1.0 to 1.2 | 3.3 |
+| `readout` | 3 | 4.4 to 4.9 | 14.0 |
+| `startup` | 3 | 1.1 to 1.6 | 4.0 |
+| `steps` | 30 | 0.6 to 0.9 | 24.3 |
+| `switches` | 1 | 0.0 | 0.0 |
+| `trim` | 12 | 23.7 to 59.3 | 448.7 |
+| all | 57 | | 646.8 |
 <!-- cpu end -->
 
 ## Tools
