@@ -325,3 +325,13 @@ Whole trims on the extracted array
    sample 2 stopped with a timestep too small (+200 fF at 72 us, node ``vref``; -150 fF at
    153 us), and their second tries with ``xmu`` 0.3 both stopped at 77.006 us, the strobe of the
    fourth decision cycle. The two rows stay in ``signoff/pending``.
+
+Drift bench
+   ``drift`` trims +200 fF at typical, then holds the code and duty found at 27 C and at 85 C in
+   fixed-code mode. In the run through ``.ci/run`` at commit fc1fa03 the trim's first pass
+   stopped at the strobe of 185.004 us and its second try with ``xmu`` 0.3 ran through. The held
+   residual moved by 0.030 fF from 27 C to 85 C (stretch row offset_drift, at most 2 fF). The
+   same run's two failing trims stopped twice each, at 72 and 77.006 us and at 153 and 77.006 us,
+   as in the whole run of the working tree. Most stops met so far fall on the strobe of a
+   decision cycle (41.003, 77.004, 77.006 and 185.004 us), where the comparator regenerates from
+   a nearly balanced input, and the rest on a clock edge (72, 131.5 and 153 us).
