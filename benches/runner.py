@@ -273,11 +273,16 @@ def codes():
     print(cost.report(cost.totals(blocks)))
 
 
-def trim():
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    params = {"mismatch_ff": os.environ["SIGNOFF_MISMATCH_FF"]}
+def trim_pass(params, header, netlist):
+    """Log of one whole trim, run again where it stopped, and the stops."""
     first, again = with_retry("trim", ROOT / "benches" / "trim.sp", params, {}, [], header, netlist)
     (text,), stops = run_with_retry([first], [again], parallel=1)
+    return text, stops
+
+
+def trim():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    text, stops = trim_pass({"mismatch_ff": os.environ["SIGNOFF_MISMATCH_FF"]}, header, netlist)
     for name, value in parse_figures(text).items():
         print(f"{name} = {value:.6g}")
     print_stops(stops)
@@ -309,8 +314,7 @@ def drift():
     params = {"mismatch_ff": DRIFT_MISMATCH_FF}
 
     # trim at the corner's own temperature
-    first, again = with_retry("trim", ROOT / "benches" / "trim.sp", params, {}, [], header, netlist)
-    (trim_log,), stops = run_with_retry([first], [again], parallel=1)
+    trim_log, stops = trim_pass(params, header, netlist)
     trim_figures = parse_figures(trim_log)
     sign, magnitude, duty, trim_residual = require(
         trim_figures, ["code_sign", "code_magnitude", "duty", "residual_signed_ff"], "trim")

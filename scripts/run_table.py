@@ -2,12 +2,13 @@
 """Record table of signoff sim runs: chosen figures of each bench and case, failures too."""
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import runner  # noqa: E402
+
 STOP = re.compile(r"transient stopped at (\S+)")
 TOO_SMALL = re.compile(r"Timestep too small; time = (\S+),.*?(trouble with node \"[^\"]+\")?$", re.M)
 
@@ -27,20 +28,10 @@ class TableError(ValueError):
 
 def figures(text):
     """Last value of every 'name = number' line; a line with a non-number fails."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, field = match.groups()
-        try:
-            value = float(field)
-        except ValueError as error:
-            raise TableError(f"figure {name} is not a number: {field}") from error
-        if not math.isfinite(value):
-            raise TableError(f"figure {name} is not finite: {field}")
-        found[name] = value
-    return found
+    try:
+        return runner.parse_figures(text)
+    except runner.BenchError as error:
+        raise TableError(str(error)) from error
 
 
 def case_result(bench, folder):
