@@ -3,7 +3,7 @@ CONFIG := signoff/semicap_trim.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all build layout test trim signoff results cpu figures crossings range clean
+.PHONY: all build layout test trim signoff results cpu figures crossings range histogram clean
 
 all: build
 
@@ -82,5 +82,33 @@ results: $(PYTHON)
 cpu: $(PYTHON)
 	$(PYTHON) scripts/cpu_table.py --note "$(RUN_NOTE)"
 
+# the model's residual over 200 parts, from a model bench run at typical; rewrites the committed figure
+MODEL_PARAMETERS := build/model/spec/model/typical/model_parameters.toml
+
+histogram: build
+	rm -rf build/model
+	signoff sim $(CONFIG) model --corner typical --samples 0 --out build/model
+	$(PYTHON) model/histogram.py --parameters $(MODEL_PARAMETERS) --out build/model/histogram \
+	  --plot doc/figures/residual_histogram.png --corner typical > build/model/histogram.txt
+	cat build/model/histogram.txt
+
 clean:
 	rm -rf build
+
+# Datasheet curves from short runs of their own at typical (coarse steps at all three corners),
+# about 15 CPU-minutes with two ngspice runs at a time. The duty transfer reads the logs of the
+# codes bench in CODES_RUN, by default from the last sign-off run, because that bench takes about
+# an hour and runs three passes at once.
+.PHONY: curves datasheet
+CODES_RUN ?= build/signoff/semicap_trim/spec/codes/typical
+CODES_NOTE ?= the codes bench of the last sign-off run (build/signoff/semicap_trim)
+curves: build
+	$(PYTHON) scripts/curves.py --out build/curves --codes $(CODES_RUN) --codes-note "$(CODES_NOTE)"
+
+# datasheet tables from a sign-off report folder; RUN_NOTE names the run, HISTOGRAM is the saved
+# output of make histogram (build/model/histogram.txt)
+REPORT ?= build/signoff/semicap_trim
+ARRAY_REPORT ?= build/signoff/cal_array
+datasheet: $(PYTHON)
+	$(PYTHON) scripts/datasheet.py --report $(REPORT) --array $(ARRAY_REPORT) --run-note "$(RUN_NOTE)" \
+	  $(if $(HISTOGRAM),--histogram $(HISTOGRAM)) --out doc/datasheet.rst

@@ -176,37 +176,66 @@ def run_passes(decks, parallel=PARALLEL):
 
 
 # A transient that stops with a timestep too small is run once more with a little more backward
-# Euler in the trapezoidal rule. Such stops come and go with small numerical changes (see the
-# design notes), and the second run is a whole run like the first.
+# Euler in the trapezoidal rule, and a pass that stops again a last time with Gear. Such stops come
+# and go with small numerical changes (see the design notes), and every try is a whole run.
 RETRY_COMMANDS = ("option xmu=0.3",)
+LAST_COMMANDS = ("option method=gear",)
 STOPPED = re.compile(r"^transient stopped at (\S+)\s*$", re.M)
 
 
-def run_with_retry(decks, retry_decks, parallel=PARALLEL, run=None):
-    """Logs of the passes in order, and the stop time in us of each pass that was run again.
+def last_try(deck):
+    """The third try of a pass, made from its second: Gear in place of the damped rule."""
+    name, text = deck
+    second = ".control\n" + "\n".join(RETRY_COMMANDS) + "\n"
+    if second not in text:
+        raise BenchError(f"{name}: no second-try commands to replace")
+    last = ".control\n" + "\n".join(LAST_COMMANDS) + "\n"
+    return name.removesuffix("_again") + "_last", text.replace(second, last, 1)
 
-    A pass that stopped is run once more from retry_decks (same order); its log is the stopped
-    run's log followed by the second run's. Any other failure, or a second stop, fails the bench.
+
+def stopped_at_us(name, text, returncode):
+    """Stop time in us of a pass that stopped with a timestep too small; any other failure fails."""
+    found = STOPPED.search(text)
+    if not found:
+        raise BenchError(f"{name}: ngspice exited with {returncode}, see {name}.log")
+    return float(found.group(1)) * 1e6
+
+
+def run_with_retry(decks, retry_decks, parallel=PARALLEL, run=None):
+    """Logs of the passes in order, and the stop times in us of each pass that was run again.
+
+    A pass that stopped is run once more from retry_decks (same order), and one that stops again a
+    third time with Gear; its log is the logs of its tries in order. stops holds the first stop of
+    each pass run again under its name, and the second under NAME_again. Any other failure, or a
+    third stop, fails the bench.
     """
     run = run or run_all
     results = run(decks, parallel)
     stops, again = {}, []
     for index, ((name, _), (text, returncode)) in enumerate(zip(decks, results)):
-        if returncode == 0:
-            continue
-        found = STOPPED.search(text)
-        if not found:
-            raise BenchError(f"{name}: ngspice exited with {returncode}, see {name}.log")
-        stops[name] = float(found.group(1)) * 1e6
-        again.append(index)
+        if returncode != 0:
+            stops[name] = stopped_at_us(name, text, returncode)
+            again.append(index)
     logs = [text for text, _ in results]
-    if again:
-        second = run([retry_decks[index] for index in again], parallel)
-        for index, (text, returncode) in zip(again, second):
-            retry_name = retry_decks[index][0]
-            if returncode != 0:
-                raise BenchError(f"{retry_name}: ngspice exited with {returncode}, see {retry_name}.log")
-            logs[index] = logs[index] + "\n" + text
+    if not again:
+        return logs, stops
+
+    second = run([retry_decks[index] for index in again], parallel)
+    last = []
+    for index, (text, returncode) in zip(again, second):
+        retry_name = retry_decks[index][0]
+        logs[index] = logs[index] + "\n" + text
+        if returncode != 0:
+            stops[retry_name] = stopped_at_us(retry_name, text, returncode)
+            last.append(index)
+    if not last:
+        return logs, stops
+
+    third_decks = [last_try(retry_decks[index]) for index in last]
+    for index, (name, _), (text, returncode) in zip(last, third_decks, run(third_decks, parallel)):
+        if returncode != 0:
+            raise BenchError(f"{name}: ngspice exited with {returncode}, see {name}.log")
+        logs[index] = logs[index] + "\n" + text
     return logs, stops
 
 
@@ -234,9 +263,14 @@ def with_retry(name, body, params, variables, lines, header, netlist):
 
 
 def print_stops(stops):
-    print(f"passes_run_again = {len(stops)}")
+    seconds = {name for name in stops if name.endswith("_again")}
+    print(f"passes_run_again = {len(stops) - len(seconds)}")
+    print(f"passes_run_with_gear = {len(seconds)}")
     for name, stopped in stops.items():
-        print(f"{name}_first_stop_us = {stopped:.6g}")
+        if name in seconds:
+            print(f"{name.removesuffix('_again')}_second_stop_us = {stopped:.6g}")
+        else:
+            print(f"{name}_first_stop_us = {stopped:.6g}")
 
 
 def codes():

@@ -335,3 +335,72 @@ Drift bench
    as in the whole run of the working tree. Most stops met so far fall on the strobe of a
    decision cycle (41.003, 77.004, 77.006 and 185.004 us), where the comparator regenerates from
    a nearly balanced input, and the rest on a clock edge (72, 131.5 and 153 us).
+
+Third try with Gear
+   The two slow_cold trims of sample 2 were run again from the second-try decks of the CI run at
+   fc1fa03, alone, with one setting changed each time. ``rshunt`` 1e12 beside ``xmu`` 0.3 (0.5 pA
+   at most into a summing node) took -150 fF through (residual 0.057 fF) but stopped +200 fF at
+   160.504 us, 4 ns after a clock edge, naming ``clk``. Gear at trtol 1 and the 20 ns limit, with
+   or without ``rshunt``, took both through: +200 fF ends on code 19, duty 13 with 0.002 fF and a
+   scale factor of 10.81 mV/fF in 2148 s of CPU, and -150 fF on code 14, duty 15 with -0.062 fF
+   in 1476 s. The stops still have no cause that we can show. Every stop so far falls on a clock
+   edge or a strobe, where many kit cells switch within a few nanoseconds, and each one moves or
+   vanishes with a small numerical change. So a pass that stops twice now runs a third time with
+   Gear, and the trim bench may take 150 minutes. A stop on the third try still fails the bench.
+
+Model
+-----
+
+Idle bottom plates on the summing nodes
+   The first model put the readout offset at a held code about 3 fF from what the steps bench
+   and the offset at code 0 gave together (typical, +200 fF, code 21). The extracted array has
+   9.6 to 88.8 fF from each bottom-plate net to vss (316 fF on side p, 308 fF on side n), and
+   ``sense_p`` carries 20.2 fF more to vss than ``sense_n``. An idle group's bottom plate is
+   shorted to its summing node, so its capacitance to vss hangs on that node, while a selected
+   group's hangs on the mass. The summing nodes' common mode falls 22.6 mV over phase 2 at
+   code 0 (34.5 mV slow_cold, 9.6 mV fast_hot) and rises about 0.28 mV per fF of array selected,
+   so each code turns a different common-mode move into differential charge: +1.07 fF at code 0
+   and -1.97 fF at code 21 on side n at typical. The steps bench holds both summing nodes still
+   and cannot see it. The search trims it out at its own code, so the residual is not at risk,
+   but the offset is not linear in the code. The model now reads these capacitances from the
+   extracted netlist and the move from its block run.
+
+Agreement fast and hot
+   With that term the model agrees with held-code runs of the whole circuit to 0.159 fF at
+   typical and 0.025 fF at slow_cold, but misses by 0.558 fF at fast_hot (limit 0.5 fF). Codes
+   held from sources there show the gap growing with code and mismatch (0.33 fF at code 22 with
+   +200 fF, 0.06 fF at code 16 with +150 fF, within 0.02 fF at codes 7 and 8). The OTA offset
+   moving with its input common mode, which correlated double sampling does not remove, explains
+   about 0.12 fF. The model takes switch leakage as one figure measured at code 0, and the
+   leakage of the array switches depends on which groups are selected, which is largest fast and
+   hot. That is the next term to measure. The row stays in ``signoff/pending``.
+
+Scale factor of a held dithered code
+   ``codes_pair.sp`` takes the scale factor from four cycles after the 30 fF step against the
+   16-cycle average before it. At a duty other than 0 the four cycles see a different share of
+   codes c and c + 1, so the held scale factor of ``drift`` reads 12.35 mV/fF at duty 2 against
+   11.87 mV/fF. ``offset_drift`` divides both residuals by their own such figure, so its result
+   moves by a few percent of 0.03 fF. The model bench converts its held averages with the scale
+   factor of its own block run instead. The ``codes`` bench steps at duty 0 and is not affected.
+
+Comparator offset
+   The model's block run finds the comparator's offset by bisection, one fresh transient per
+   strobe, because strobes 1 us apart read the previous decision back (the output latch's
+   hysteresis). It reads 4.16 mV at typical, -1.09 mV slow_cold and -1.88 mV fast_hot without
+   mismatch, so most of it is systematic and above the 3 mV sigma planned. In the search it
+   costs about 0.1 fF, because a window integrates 38 mV per fF.
+
+Logic and datasheet
+-------------------
+
+Decision cycle guarded twice
+   The logic bench runs ``trim_ctrl`` in Icarus under cocotb with the model as comparator, on
+   the circuit's timing (``lclk`` 25 ns into phase 1, the strobe 5 ns in). The array is held
+   through the decision cycle both by the averaging count and by the select registers, so the
+   bench's decision-cycle check fails only when both guards are removed.
+
+Curves and the readout's exit code
+   ``make curves`` takes its corner header from the startup bench, because ``signoff sim``
+   exits 1 when a row is missed at a corner that the row does not name, and the readout bench
+   at typical reads 0.69% settling. ngspice resolves an ``.include`` from the folder it runs in,
+   not the deck's, so the curve decks include their header and cells by absolute path.

@@ -35,8 +35,10 @@ name a part that is still on ``signoff/pending``.
      - high
      - At code 31 the duty search is skipped (duty 0) and ``out_of_range`` is raised. The code
        never wraps.
-     - ``trim_ctrl`` implements the rule. The logic bench case that drives the search to code
-       31 and the model's count of out-of-range results are not built yet.
+     - The logic bench (``logic``) drives the search to code 31 at +290, +300 and -300 fF and
+       checks duty 0, the flag and no wrap, and loads code 31 with duty 9. ``make histogram``
+       counts the model's out-of-range results over 200 parts (none at typical). The planted
+       logic fault, which tests the trial code for 31, is caught by that bench.
    * - F3
      - Array drivers without a phase input let the bottom plates follow the select lines, which
        change in phase 1, so no array charge reached the summing nodes.
@@ -112,7 +114,8 @@ name a part that is still on ``signoff/pending``.
      - The whole-circuit ``trim`` runs, whose windows hold through every decision cycle. The
        ``codes`` pair at c = 7 with d = 1 (duty_transfer) runs in readout, where no decision
        cycle occurs, so it shows the dither across the 7-to-8 swap but not the held cycle. The
-       logic bench case is not built yet.
+       logic bench checks on every edge that starts a decision cycle that no select line
+       changes.
    * - F10
      - With CDS the OTA offset reaches the output at gain 1 in both modes, while the charge gives
        38.4 mV/fF in a window and 12 mV/fF in readout, so the window's null leaves 0.69 Vos in
@@ -120,8 +123,9 @@ name a part that is still on ``signoff/pending``.
      - medium
      - The residual budget carries 0.26 fF for it, with an OTA offset target of sigma at most
        1.5 mV (large-area folding sinks and loads).
-     - ``trim`` prints the last window's residual beside the readout residual. The OTA offset
-       from a mismatch run and the model's offset term are not built yet.
+     - ``trim`` prints the last window's residual beside the readout residual. The model
+       carries the OTA offset with its weights in window and readout and prints the offset of
+       its block run; a mismatch run of the OTA's offset alone is not built.
    * - F11
      - The feedback factor was taken from 1.85 pF per summing node, while OTA gates, switches and
        bus make about 2.3 pF. At the old gm floor 400 ns left 0.8 to 1.1% of settling error.

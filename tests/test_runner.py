@@ -313,11 +313,43 @@ def test_second_try_decks_keep_the_first_ones_and_add_the_damping(tmp_path):
     assert again[1] == first[1].replace(".control\n", ".control\noption xmu=0.3\n", 1)
 
 
+SECOND_TRY = "title\n.control\noption xmu=0.3\ntran 1n 1u\n.endc\n"
+SECOND_STOP_LOG = "transient_us = 77\ntransient stopped at 7.70057E-05\n"
+
+
+def test_pass_that_stops_twice_runs_a_third_time_with_gear():
+    run, calls = fake_runs({"a": (STOPPED_LOG, 1), "a_again": (SECOND_STOP_LOG, 1), "a_last": ("x = 4\n", 0)})
+    decks = []
+
+    def recording(batch, parallel):
+        decks.extend(batch)
+        return run(batch, parallel)
+
+    logs, stops = runner.run_with_retry([("a", "")], [("a_again", SECOND_TRY)], run=recording)
+    assert calls == [["a"], ["a_again"], ["a_last"]]
+    assert decks[-1] == ("a_last", "title\n.control\noption method=gear\ntran 1n 1u\n.endc\n")
+    assert logs[0].startswith(STOPPED_LOG) and SECOND_STOP_LOG in logs[0] and logs[0].endswith("x = 4\n")
+    assert stops == {"a": pytest.approx(55.5041), "a_again": pytest.approx(77.0057)}
+
+
+def test_stops_print_first_and_second_times(capsys):
+    runner.print_stops({"a": 55.5041, "b": 72.0, "b_again": 77.0057})
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["passes_run_again = 2", "passes_run_with_gear = 1", "a_first_stop_us = 55.5041",
+                     "b_first_stop_us = 72", "b_second_stop_us = 77.0057"]
+
+
+def test_last_try_needs_the_second_try_commands():
+    with pytest.raises(runner.BenchError):
+        runner.last_try(("a_again", "title\n.control\ntran 1n 1u\n.endc\n"))
+
+
 @pytest.mark.parametrize("outcomes", [
     {"a": ("search did not finish by cycle 199\n", 1)},
-    {"a": (STOPPED_LOG, 1), "a_again": (STOPPED_LOG, 1)},
+    {"a": (STOPPED_LOG, 1), "a_again": ("search did not finish by cycle 199\n", 1)},
+    {"a": (STOPPED_LOG, 1), "a_again": (STOPPED_LOG, 1), "a_last": (STOPPED_LOG, 1)},
 ])
-def test_other_failures_and_second_stops_fail(outcomes):
+def test_other_failures_and_third_stops_fail(outcomes):
     run, _ = fake_runs(outcomes)
     with pytest.raises(runner.BenchError):
-        runner.run_with_retry([("a", "")], [("a_again", "")], run=run)
+        runner.run_with_retry([("a", "")], [("a_again", SECOND_TRY)], run=run)

@@ -1,0 +1,1 @@
+"""Charge-per-cycle model of the semicap-trim readout and its calibration search."""

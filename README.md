@@ -147,13 +147,7 @@ residuals of 0.040 to 0.137 fF at typical, 0.216 and 0.333 fF at slow_cold and 0
 at fast_hot, and trimmed scale factors of 11.84 to 11.89, 10.86 to 10.87 and 12.80 to 12.86 mV/fF
 (their `command.log` files).
 
-The two trim rows show no figure because one of the twelve trim runs (slow_cold, -150 fF,
-sample 2) stopped at 131.5 us with a timestep too small. The other eleven gave residuals of
-0.010 to 0.388 fF and trimmed scale factors of 10.83 to 12.97 mV/fF. The trim bench prints the
-readout residual beside the residual of the last calibration window.
-In the same run, at typical with mismatch: +200 fF ends on sign 0, code 21, duty 7 with
-0.078 fF (window 0.404 fF) and 0.198 fF (window 0.120 fF) for the two samples, and -150 fF on
-sign 1, code 16, duty 3 with 0.388 fF (window 0.048 fF) and 0.384 fF (window 0.017 fF). The
+The
 noise row is an estimate from two frozen-phase `.noise` runs (`benches/noise_estimate.py`); its
 parts at typical are 0.0017 fF from the OTA spectrum through the sample's transfer, 0.060 fF
 sampled at the end of phase 1 and 0.016 fF at the end of phase 2.
@@ -196,6 +190,9 @@ The project needs these tools on the machine:
 | IHP SG13G2 under `$PDK_ROOT` | device models and standard cells |
 | Python 3 with venv, make | the sizing tables, the bench generator, the layout script (gdstk) and the tests |
 | Magic, Netgen, KLayout | run by `signoff` for the extraction, LVS and DRC of the drawn array |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, OpenROAD, Yosys | the stock flow of the ihp-sg13g2 platform for `trim_ctrl` (`flow/flow.py`) |
+| cocotb (from PyPI, in the project's venv) | the logic bench of `trim_ctrl` around the model, on Icarus |
+| numpy, scipy, matplotlib (from PyPI) | the model, its histogram and the datasheet's curves |
 
 ## Commands
 
@@ -211,6 +208,9 @@ Each command sets up what it needs on a fresh machine:
 | `make layout` | draws `cal_array` (`build/layout/cal_array.gds`) and extracts it (`build/extracted/cal_array.spice`) |
 | `make crossings` | each block's short benches at the crossings of the ranges, and one whole trim fast and hot at 1.08 V; writes `doc/crossings.rst` |
 | `make range` | whole trims at +240 and -240 fF at slow_cold and fast_hot; writes `doc/range_runs.rst` |
+| `make histogram` | the model's parameter runs at typical, then its search over 200 parts across +/-240 fF; writes `doc/figures/residual_histogram.png` |
+| `make curves` | the datasheet's curves from short runs of their own (and the `codes` logs of the last sign-off run) |
+| `make datasheet` | rewrites the generated tables of `doc/datasheet.rst` from a sign-off run folder |
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, prints `signoff/pending` and runs
 `signoff run` on each configuration in `signoff/`.
@@ -223,8 +223,10 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, prints `signof
 | `layout/` | the gdstk script that draws `cal_array` |
 | `runs/` | the configuration of the crossing corners, used by `make crossings` only |
 | `rtl/` | the calibration logic and its co-simulation wrapper |
-| `benches/` | plain ngspice decks, one per bench of the sign-off configuration |
-| `scripts/` | gm/ID tables from ngspice sweeps, the `steps` deck generator, the README table |
+| `model/` | the Python model of the charge per cycle and the search, and its histogram |
+| `flow/` | the OpenROAD flow script, its configuration and constraints for `trim_ctrl` |
+| `benches/` | plain ngspice decks, the command benches (`runner.py`, `model_bench.py`, `logic_bench.py`) and the logic bench's cocotb tests (`benches/logic/`) |
+| `scripts/` | gm/ID tables from ngspice sweeps, the `steps` deck generator, the README and datasheet tables, the datasheet's curves |
 | `signoff/` | the configurations (`semicap_trim`, the whole circuit; `cal_array`, the drawn array), the copy of the locked limits and the pending list |
-| `doc/` | design review, design notes and plots |
+| `doc/` | datasheet, design review, design notes, run records and plots |
 | `tests/` | pytest tests; `tests/cases/` holds decks the project wrote for them |
