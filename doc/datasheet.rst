@@ -553,8 +553,9 @@ and the count of residuals beyond the 1.5 fF limit follows it.
 .. figure:: figures/residual_histogram.png
    :alt: histogram of the model's residual offset
 
-   Residual offset of the model after trim over 200 mismatch values, made by ``make histogram``
-   (model).
+   Residual offset of the model after trim over 200 mismatch values across +/-240 fF, made by
+   ``make histogram`` at commit d5d3935 (model, with its parameters from the ``model`` bench at
+   typical on the schematic cells and the extracted array).
 
 .. histogram begin
 

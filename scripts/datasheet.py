@@ -6,7 +6,6 @@ import json
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -51,15 +50,7 @@ def load_report(folder):
 
 def row_figures(config_path):
     """{row name: figure} from a configuration and the files it includes."""
-    config_path = Path(config_path)
-    data = tomllib.loads(config_path.read_text())
-    includes = data.get("include", [])
-    figures = {}
-    for include in [includes] if isinstance(includes, str) else includes:
-        figures.update(row_figures(ROOT / include))
-    for row in data.get("spec", []):
-        figures[row["name"]] = row["figure"]
-    return figures
+    return {row["name"]: row["figure"] for row in readme_results.spec_rows(config_path)}
 
 
 def parse_limit(text):

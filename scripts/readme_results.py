@@ -36,19 +36,22 @@ def read_table(table_path):
     return lines
 
 
-def row_names(config_path):
-    """Row text (about) to row name, from a configuration and the files it includes."""
+def spec_rows(config_path):
+    """Every [[spec]] table of a configuration and the files it includes, includes first."""
     config_path = Path(config_path)
     data = tomllib.loads(config_path.read_text())
     includes = data.get("include", [])
     if isinstance(includes, str):
         includes = [includes]
-    names = {}
+    rows = []
     for include in includes:
-        names.update(row_names(ROOT / include))
-    for row in data.get("spec", []):
-        names[row["about"]] = row["name"]
-    return names
+        rows += spec_rows(ROOT / include)
+    return rows + data.get("spec", [])
+
+
+def row_names(config_path):
+    """Row text (about) to row name, from a configuration and the files it includes."""
+    return {row["about"]: row["name"] for row in spec_rows(config_path)}
 
 
 def read_values(values_path):

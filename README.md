@@ -108,6 +108,36 @@ planted fault moves one unit's bottom plate to the wrong group, which LVS refuse
 made by `make layout`) in every bench. Area 6011 um2 (70.6 x 85.1 um), from the run of
 `signoff run signoff/cal_array.toml` at commit b1e1a13.
 
+## Model
+
+`model/` is a Python model of one part: the charge that each integrating cycle leaves on the
+integrator (the mismatch, the array's group steps, S_u's injection and S_o's charge on `fb` in
+windows, switch leakage, the OTA's offset and finite gain, the idle bottom plates' capacitance on
+the summing nodes against their common-mode move), the comparator's offset and noise, and on top
+the same search as `trim_ctrl`. The `model` bench (`benches/model_bench.py`) makes its parameters
+at each corner from short block runs on the same netlists (the extracted array's steps with the
+summing nodes held, a readout and a window at code 0, the comparator's offset by bisection), runs
+the model's search at +200 and -150 fF, and holds the codes found on the whole circuit in
+fixed-code mode. The row `model_agreement` is the larger difference between the model's residual
+and the transistors'. `make histogram` runs the search for 200 parts across +/-240 fF with the
+typical parameters and their spreads (`doc/figures/residual_histogram.png`). The planted circuit
+fault draws the `sense_n` replica 19.0 um square in place of 19.4 um, which the coarse steps cannot see, so the model's
+injection term moves and the row fails.
+
+## Logic views
+
+`trim_ctrl` has its own bench and flow, both command benches without corners. The `logic` bench
+(`benches/logic_bench.py`) runs cocotb tests on Icarus with the model as comparator, on the
+circuit's timing: both signs, every coarse bit set and cleared, the duty search against the
+model's own search, code 31 with `out_of_range` and no wrap, no select change on an edge that
+starts a decision cycle, `load` with its dither, and a reset in the middle of a search. It then
+runs an Icarus reset test that starts with every input unknown and counts any unknown output
+after reset. `flow/flow.py` takes `trim_ctrl` through the stock OpenROAD flow of the ihp-sg13g2
+platform, repairs at the slow and fast corners, and times the routed result in OpenSTA one corner
+at a time with a 5% derate, at a 10 ns constraint on `lclk` (the select lines have more than
+450 ns). The planted logic fault tests the trial code for 31 in the last coarse window, which
+the bench catches.
+
 ## Results
 
 <!-- results begin -->
