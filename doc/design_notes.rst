@@ -371,9 +371,12 @@ Agreement fast and hot
    held from sources there show the gap growing with code and mismatch (0.33 fF at code 22 with
    +200 fF, 0.06 fF at code 16 with +150 fF, within 0.02 fF at codes 7 and 8). The OTA offset
    moving with its input common mode, which correlated double sampling does not remove, explains
-   about 0.12 fF. The model takes switch leakage as one figure measured at code 0, and the
-   leakage of the array switches depends on which groups are selected, which is largest fast and
-   hot. That is the next term to measure. The row stays in ``signoff/pending``.
+   about 0.12 fF. The model takes switch leakage as one figure measured at code 0, so we
+   measured the leakage of the array switches against the code: the model's steps block run at
+   fast_hot (from the CI run at d5d3935), read over the last 300 ns of each phase 2, drifts by
+   0.020 fF per 500 ns at code 22 and 0.030 fF at code 31 of either sign, against 0 at code 0.
+   That is ten times too small, so leakage is not the cause, and the rest of the gap is still
+   not understood. The row stays in ``signoff/pending``.
 
 Scale factor of a held dithered code
    ``codes_pair.sp`` takes the scale factor from four cycles after the 30 fF step against the
