@@ -59,16 +59,26 @@ def run_cpu_s(folder):
         raise TableError(f"{log}: {error}") from error
 
 
-def collect(spec):
-    """{bench: [CPU seconds of each run]} from a sign-off run's spec folder."""
+def collect(spec, without_ngspice=()):
+    """{bench: [CPU seconds of each run]} from a sign-off run's spec folder.
+
+    The benches named in without_ngspice run no ngspice (the logic bench, the flow), so they get
+    None for each run; each must be there.
+    """
     benches = {}
     for bench in sorted(path for path in Path(spec).iterdir() if path.is_dir()):
         runs = sorted(path for path in bench.iterdir() if path.is_dir())
         if not runs:
             raise TableError(f"{bench}: no runs")
-        benches[bench.name] = [run_cpu_s(run) for run in runs]
+        if bench.name in without_ngspice:
+            benches[bench.name] = [None] * len(runs)
+        else:
+            benches[bench.name] = [run_cpu_s(run) for run in runs]
     if not benches:
         raise TableError(f"{spec}: no benches")
+    missing = sorted(set(without_ngspice) - set(benches))
+    if missing:
+        raise TableError(f"{spec}: no bench {', '.join(missing)}")
     return benches
 
 
@@ -76,11 +86,15 @@ def table(benches):
     lines = ["| bench | runs | CPU a run (min) | CPU in all (min) |", "|---|---|---|---|"]
     total = 0.0
     for name, runs in benches.items():
+        if None in runs:
+            lines.append(f"| `{name}` | {len(runs)} | no ngspice run | |")
+            continue
         least, most, all_runs = min(runs) / 60, max(runs) / 60, sum(runs) / 60
         span = f"{least:.1f}" if f"{least:.1f}" == f"{most:.1f}" else f"{least:.1f} to {most:.1f}"
         lines.append(f"| `{name}` | {len(runs)} | {span} | {all_runs:.1f} |")
         total += all_runs
-    lines.append(f"| all | {sum(len(runs) for runs in benches.values())} | | {total:.1f} |")
+    counted = sum(len(runs) for runs in benches.values() if None not in runs)
+    lines.append(f"| all ngspice runs | {counted} | | {total:.1f} |")
     return lines
 
 
@@ -96,9 +110,11 @@ def main(argv=None):
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "semicap_trim"))
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
     parser.add_argument("--note", required=True, help="the sentence that names the run")
+    parser.add_argument("--without-ngspice", action="append", default=[], metavar="BENCH",
+                        help="a command bench that runs no ngspice, listed without a time")
     args = parser.parse_args(argv)
     try:
-        lines = table(collect(Path(args.run) / "spec"))
+        lines = table(collect(Path(args.run) / "spec", args.without_ngspice))
         readme = Path(args.readme)
         readme.write_text(rewrite(readme.read_text(), lines, args.note))
     except (TableError, OSError) as error:

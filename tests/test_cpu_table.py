@@ -35,7 +35,7 @@ def test_known_runs(tmp_path):
     assert lines[2] == "| `codes` | 1 | 30.0 | 30.0 |"
     assert lines[3] == "| `loop` | 1 | 1.5 | 1.5 |"
     assert lines[4] == "| `trim` | 2 | 10.0 to 20.0 | 30.0 |"
-    assert lines[5] == "| all | 4 | | 61.5 |"
+    assert lines[5] == "| all ngspice runs | 4 | | 61.5 |"
 
 
 def test_least_and_most_in_either_order(tmp_path):
@@ -111,3 +111,21 @@ def test_failed_command_without_times_fails(tmp_path):
     write(spec / "drift" / "typical", "command.log", "drift failed: header\n")
     with pytest.raises(cpu_table.TableError):
         cpu_table.collect(spec)
+
+
+def test_bench_without_ngspice_is_listed_without_a_time(tmp_path):
+    spec = spec_tree(tmp_path)
+    write(spec / "flow" / "typical", "command.log", "route_violations = 0\n")
+    with pytest.raises(cpu_table.TableError):
+        cpu_table.collect(spec)
+    benches = cpu_table.collect(spec, without_ngspice=("flow",))
+    assert benches["flow"] == [None]
+    lines = cpu_table.table(benches)
+    assert lines[2] == "| `codes` | 1 | 30.0 | 30.0 |"
+    assert lines[3] == "| `flow` | 1 | no ngspice run | |"
+    assert lines[-1] == "| all ngspice runs | 4 | | 61.5 |"
+
+
+def test_named_bench_without_ngspice_must_be_there(tmp_path):
+    with pytest.raises(cpu_table.TableError):
+        cpu_table.collect(spec_tree(tmp_path), without_ngspice=("flow",))

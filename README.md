@@ -141,7 +141,7 @@ the bench catches.
 ## Results
 
 <!-- results begin -->
-From the last whole run, `signoff run signoff/semicap_trim.toml` in a fresh clone of commit fc1fa03 through `.ci/run` with an empty HOME (signoff 1.6c), verdict SIGNOFF OPEN for `semicap_trim`. Each corner's column gives the value there, or its spread over mismatch samples and signals. Every bench simulates the extracted `cal_array` (`build/extracted/cal_array.spice`, from `make layout`) with the schematics of the other cells. The view column gives signoff's own label for that configuration, which is schematic. The noise row is an estimate from `.noise`. Rows that are not met are listed with their reasons in `signoff/pending`.
+From the last whole run, `signoff run signoff/semicap_trim.toml` in a fresh clone of commit d5d3935 through `.ci/run` with an empty HOME (signoff 1.6c), verdict SIGNOFF FAIL for `semicap_trim`. Each corner's column gives the value there, or its spread over mismatch samples and signals. Every bench simulates the extracted `cal_array` (`build/extracted/cal_array.spice`, from `make layout`) with the schematics of the other cells. The view column gives signoff's own label for that configuration, which is schematic. The noise row is an estimate from `.noise`. Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot | View | Status |
 |---|---|---|---|---|---|---|---|
@@ -156,28 +156,33 @@ From the last whole run, `signoff run signoff/semicap_trim.toml` in a fresh clon
 | Smallest coarse step, equivalent capacitance, with mismatch | at least 7.8 | fF | 9.007 to 9.319 | 9.836 to 10.14 | 8.071 to 8.388 | schematic | met on the schematic |
 | Largest coarse step, equivalent capacitance, with mismatch | at most 11 | fF | 9.456 to 9.852 | 10.33 to 10.76 | 8.572 to 8.889 | schematic | met on the schematic |
 | Fixed code pairs and duties against the computed charge, averaged over 16 cycles | at most 0.25 | fF | 0.0006362 |  |  | schematic | met on the schematic |
-| Residual offset after trim, averaged over 16 cycles, whole circuit with mismatch | at most 1.5 | fF |  |  |  |  | not measured |
-| Scale factor for the 30 fF step after trim, whole circuit with mismatch | at least 10.2, at most 13.8 | mV/fF |  |  |  |  | not measured |
+| Residual offset after trim, averaged over 16 cycles, whole circuit with mismatch | at most 1.5 | fF | 0.03937 to 0.1358 | 0.002113 to 0.3328 | 0.1499 to 0.6268 | schematic | met on the schematic |
+| Scale factor for the 30 fF step after trim, whole circuit with mismatch | at least 10.2, at most 13.8 | mV/fF | 11.84 to 11.89 | 10.81 to 10.87 | 12.8 to 12.86 | schematic | met on the schematic |
 | Trimmed offset shift from 27 C to 85 C without re-trim | at most 2 | fF | 0.03046 |  |  | schematic | met on the schematic (stretch) |
-| Model residual offset against the transistors | at most 0.5 | fF |  |  |  |  | not measured |
-| Self-checking bench of the calibration logic around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing violations of the calibration logic in the kit's OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | ns |  |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | ns |  |  |  |  | not measured |
+| Model residual offset against the transistors | at most 0.5 | fF | 0.1588 | 0.02528 | 0.5578 | schematic | missed on the schematic |
+| Self-checking bench of the calibration logic around the model, failed checks | at most 0 |  | 0 |  |  | configured | met |
+| Outputs unknown after reset in Icarus | at most 0 |  | 0 |  |  | configured | met |
+| Routing violations of the calibration logic in the kit's OpenROAD flow | at most 0 |  | 0 |  |  | configured | met |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | ns | 4.322 |  |  | configured | met |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | ns | 0.0973 |  |  | configured | met |
 | Smaller of the two signs' total equivalent capacitance at code 31, with mismatch | at least 254 | fF | 289.8 to 290.5 | 316.5 to 317.1 | 263.8 to 264.3 | schematic | met on the schematic |
 | Phase margin of the phase-1 unity-gain loop through S_u, sensor and ADC load | at least 45 | deg | 79.48 | 73.93 | 80.11 | schematic | met on the schematic |
 | Largest on-resistance of S_o from 0.19 to 0.71 V | at most 10 | kohm |  | 3.613 |  | schematic | met on the schematic |
 | Largest on-resistance of S_u from 0.19 to 0.71 V | at most 5 | kohm |  | 4.259 |  | schematic | met on the schematic |
 <!-- results end -->
 
-The two trim rows show no figure because two of their twelve runs stopped (slow_cold, sample 2,
-+200 and -150 fF; see `signoff/pending`). The other ten runs of that CI run finished with
-residuals of 0.040 to 0.137 fF at typical, 0.216 and 0.333 fF at slow_cold and 0.150 to 0.627 fF
-at fast_hot, and trimmed scale factors of 11.84 to 11.89, 10.86 to 10.87 and 12.80 to 12.86 mV/fF
-(their `command.log` files).
+That run ended SIGNOFF FAIL on one item of the faults check and nothing else: the planted replica
+fault aims at `model_agreement`, which already misses at fast_hot without it, so the check could
+not judge it. Every other fault was caught (the S_u fault, the logic fault, and the array's LVS
+fault in `cal_array`, which ended SIGNOFF PASS). The fault now stands in `signoff/pending`
+beside `model_agreement`; with that row the faults check alone was run again in a fresh clone
+(see the closing lines of this section), and the whole `.ci/run` was not run again.
 
-The
+All twelve trim runs gave figures. The two slow_cold runs of sample 2 stopped twice each and ran
+through on their third try with Gear (+200 fF: code 19, duty 13, 0.002 fF; -150 fF: code 14,
+duty 15, 0.062 fF). The others ended with residuals of 0.039 to 0.136 fF at typical, 0.216 and
+0.333 fF at slow_cold and 0.150 to 0.627 fF at fast_hot. The model's residuals beside them are
+in the datasheet. The
 noise row is an estimate from two frozen-phase `.noise` runs (`benches/noise_estimate.py`); its
 parts at typical are 0.0017 fF from the OTA spectrum through the sample's transfer, 0.060 fF
 sampled at the end of phase 1 and 0.016 fF at the end of phase 2.
@@ -192,20 +197,23 @@ takes these times from the clock while it analyses, so with every core busy they
 process CPU time.
 
 <!-- cpu begin -->
-From the same run through `.ci/run` at commit fc1fa03, 8 jobs on 8 cores while the range and crossing runs shared the machine, so ngspice's times below (647 minutes in all) read well above the process time: the whole `.ci/run` took 93 minutes of wall time and 407 CPU-minutes, against the 200 CPU-minutes aimed at, so it would not stay within 120 minutes on 2 cores. The two failed trims count both their passes. A trim run alone at typical on the schematic array took 1119 s of CPU, 4.8 s a simulated microsecond against the 2 s aimed at (design notes, transient settings).
+From the same run through `.ci/run` at commit d5d3935, 8 jobs on 8 cores, which shared the machine with a model run of 10 CPU-minutes in its first quarter hour and with the datasheet's curves (14 CPU-minutes) about an hour in. The whole `.ci/run` took 101 minutes of wall time and 504 CPU-minutes (user and system), against the 200 CPU-minutes aimed at, so it would not stay within 120 minutes on 2 cores. The two slow_cold trims of sample 2 count all three of their tries. The logic bench and the flow run no ngspice; the flow took 285 s of CPU on one core when run alone with signoff sim. A trim run alone at typical on the schematic array took 1119 s of CPU, 4.8 s a simulated microsecond against the 2 s aimed at (design notes, transient settings).
 
 | bench | runs | CPU a run (min) | CPU in all (min) |
 |---|---|---|---|
-| `codes` | 1 | 82.1 | 82.1 |
-| `drift` | 1 | 67.3 | 67.3 |
-| `loop` | 3 | 1.0 to 1.2 | 3.2 |
-| `noise` | 3 | 1.0 to 1.2 | 3.3 |
-| `readout` | 3 | 4.4 to 4.9 | 14.0 |
-| `startup` | 3 | 1.1 to 1.6 | 4.0 |
-| `steps` | 30 | 0.6 to 0.9 | 24.3 |
+| `codes` | 1 | 46.6 | 46.6 |
+| `drift` | 1 | 70.0 | 70.0 |
+| `flow` | 1 | no ngspice run | |
+| `logic` | 1 | no ngspice run | |
+| `loop` | 3 | 0.6 to 0.7 | 1.9 |
+| `model` | 3 | 9.5 to 11.0 | 30.7 |
+| `noise` | 3 | 0.6 to 0.7 | 2.0 |
+| `readout` | 3 | 2.8 to 3.3 | 9.1 |
+| `startup` | 3 | 0.8 to 0.9 | 2.6 |
+| `steps` | 30 | 0.4 to 0.8 | 16.1 |
 | `switches` | 1 | 0.0 | 0.0 |
-| `trim` | 12 | 23.7 to 59.3 | 448.7 |
-| all | 57 | | 646.8 |
+| `trim` | 12 | 22.5 to 85.0 | 387.4 |
+| all ngspice runs | 60 | | 566.4 |
 <!-- cpu end -->
 
 ## Tools
