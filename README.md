@@ -175,8 +175,9 @@ That run ended SIGNOFF FAIL on one item of the faults check and nothing else: th
 fault aims at `model_agreement`, which already misses at fast_hot without it, so the check could
 not judge it. Every other fault was caught (the S_u fault, the logic fault, and the array's LVS
 fault in `cal_array`, which ended SIGNOFF PASS). The fault now stands in `signoff/pending`
-beside `model_agreement`; with that row the faults check alone was run again in a fresh clone
-(see the closing lines of this section), and the whole `.ci/run` was not run again.
+beside `model_agreement`, under the key that signoff's own message named. Neither the whole
+`.ci/run` nor the faults check alone was run again with that row, because the faults check runs
+the whole specification once more without faults and did not fit in the time left.
 
 All twelve trim runs gave figures. The two slow_cold runs of sample 2 stopped twice each and ran
 through on their third try with Gear (+200 fF: code 19, duty 13, 0.002 fF; -150 fF: code 14,
