@@ -375,8 +375,13 @@ Agreement fast and hot
    measured the leakage of the array switches against the code: the model's steps block run at
    fast_hot (from the CI run at d5d3935), read over the last 300 ns of each phase 2, drifts by
    0.020 fF per 500 ns at code 22 and 0.030 fF at code 31 of either sign, against 0 at code 0.
-   That is ten times too small, so leakage is not the cause, and the rest of the gap is still
-   not understood. The row stays in ``signoff/pending``.
+   That is ten times too small, so leakage is not the cause. The same block run shows a part of
+   the gap: it turns charge into capacitance with the source's 0.6 V, while the mass, behind the
+   50 ohm feed and its driver, steps by 599.38 to 599.40 mV at fast_hot at every code. The model's
+   array is then 0.1% weak, which moves its residual by about +0.2 fF at +200 fF (code 22, units
+   on side n) and -0.16 fF at -150 fF, the direction of the gap (+0.56 and -0.29 fF). Dividing by
+   the mass's own step in the block run is the next change; the rest of the gap is not
+   understood. The row stays in ``signoff/pending``.
 
 Scale factor of a held dithered code
    ``codes_pair.sp`` takes the scale factor from four cycles after the 30 fF step against the
