@@ -81,7 +81,8 @@ def table(rows):
         text = ", ".join(f"{name} {value:.4g}" for name, value in values.items())
         if failure:
             text = (text + ", " if text else "") + "FAILED: " + failure
-        lines += [f"   * - {bench}", f"     - {case}", f"     - {text}"]
+        # case names end in underscores, which reStructuredText reads as references
+        lines += [f"   * - {bench}", f"     - ``{case}``", f"     - {text}"]
     return "\n".join(lines) + "\n"
 
 

@@ -86,3 +86,9 @@ def test_command_bench_log_is_read(tmp_path):
     case, values, failure = run_table.case_result("trim", folder)
     assert failure == ""
     assert values["code_magnitude"] == 26 and values["residual_offset_ff"] == 0.51
+
+
+def test_case_names_are_literals():
+    text = run_table.table([("trim", "fast_hot_mismatch_ff_240.0", {"duty": 12.0}, None)])
+    assert "     - ``fast_hot_mismatch_ff_240.0``\n" in text
+    assert "     - case\n" in text
