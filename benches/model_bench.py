@@ -236,13 +236,8 @@ def block_decks(header, netlist, work):
 def held_decks(results, header, netlist):
     decks, retries = [], []
     for mismatch, result in zip(MISMATCHES_FF, results):
-        settings = [(result.magnitude, result.duty, 0), (result.magnitude, result.duty, runner.SIGNAL_FF)]
-        lines, stop_us = runner.setting_stimulus(settings, result.code_sign)
-        variables = {"stop": f"{stop_us}e-6", "first_cycle": runner.FIRST_CYCLE,
-                     "setting_cycles": runner.SETTING_CYCLES, "settings": 1, "step_cycles": runner.STEP_CYCLES,
-                     "signal_ff": runner.SIGNAL_FF}
-        first, again = runner.with_retry(f"held_{label(mismatch)}", ROOT / "benches" / "codes_pair.sp",
-                                         {"mismatch_ff": mismatch}, variables, lines, header, netlist)
+        first, again = runner.held_with_retry(f"held_{label(mismatch)}", result.code_sign, result.magnitude,
+                                              result.duty, {"mismatch_ff": mismatch}, header, netlist)
         decks.append(first)
         retries.append(again)
     return decks, retries

@@ -342,6 +342,14 @@ def held_residual_ff(average_v, scale_mv_per_ff):
     return average_v * 1000 / scale_mv_per_ff
 
 
+def held_with_retry(name, sign, magnitude, duty, params, header, netlist):
+    """A pass that holds a sign, code and duty in fixed-code mode, then steps the signal, and its second try."""
+    lines, stop_us = setting_stimulus([(magnitude, duty, 0), (magnitude, duty, SIGNAL_FF)], sign)
+    variables = {"stop": f"{stop_us}e-6", "first_cycle": FIRST_CYCLE, "setting_cycles": SETTING_CYCLES,
+                 "settings": 1, "step_cycles": STEP_CYCLES, "signal_ff": SIGNAL_FF}
+    return with_retry(name, ROOT / "benches" / "codes_pair.sp", params, variables, lines, header, netlist)
+
+
 def drift():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     work = Path(os.environ["SIGNOFF_DIR"])
@@ -358,12 +366,8 @@ def drift():
     # the code and duty found, held at the trim temperature and hot
     hot_header = work / "header_hot.spice"
     hot_header.write_text(header_at(Path(header).read_text(), HOT_C))
-    lines, stop_us = setting_stimulus([(magnitude, duty, 0), (magnitude, duty, SIGNAL_FF)], sign)
-    variables = {"stop": f"{stop_us}e-6", "first_cycle": FIRST_CYCLE, "setting_cycles": SETTING_CYCLES,
-                 "settings": 1, "step_cycles": STEP_CYCLES, "signal_ff": SIGNAL_FF}
-    body = ROOT / "benches" / "codes_pair.sp"
-    held = with_retry("held", body, params, variables, lines, header, netlist)
-    held_hot = with_retry("held_hot", body, params, variables, lines, str(hot_header), netlist)
+    held = held_with_retry("held", sign, magnitude, duty, params, header, netlist)
+    held_hot = held_with_retry("held_hot", sign, magnitude, duty, params, str(hot_header), netlist)
     held_logs, held_stops = run_with_retry([held[0], held_hot[0]], [held[1], held_hot[1]])
     stops.update(held_stops)
     residuals = []
