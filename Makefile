@@ -80,7 +80,7 @@ results: $(PYTHON)
 
 # README CPU table from the same run; RUN_NOTE names the run
 cpu: $(PYTHON)
-	$(PYTHON) scripts/cpu_table.py --without-ngspice logic --without-ngspice flow --note "$(RUN_NOTE)"
+	$(PYTHON) scripts/cpu_table.py --note "$(RUN_NOTE)"
 
 # the model's residual over 200 parts, from a model bench run at typical; rewrites the committed figure
 MODEL_PARAMETERS := build/model/spec/model/typical/model_parameters.toml

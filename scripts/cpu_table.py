@@ -5,6 +5,7 @@ import argparse
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import readme_results
@@ -59,6 +60,12 @@ def run_cpu_s(folder):
         raise TableError(f"{log}: {error}") from error
 
 
+def benches_without_ngspice(config_path):
+    """The command benches that simulate no corner (the logic bench and the flow) run no ngspice."""
+    data = tomllib.loads(Path(config_path).read_text())
+    return tuple(bench["name"] for bench in data.get("bench", []) if "no_corners" in bench)
+
+
 def collect(spec, without_ngspice=()):
     """{bench: [CPU seconds of each run]} from a sign-off run's spec folder.
 
@@ -110,11 +117,11 @@ def main(argv=None):
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "semicap_trim"))
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
     parser.add_argument("--note", required=True, help="the sentence that names the run")
-    parser.add_argument("--without-ngspice", action="append", default=[], metavar="BENCH",
-                        help="a command bench that runs no ngspice, listed without a time")
+    parser.add_argument("--config", default=str(ROOT / "signoff" / "semicap_trim.toml"),
+                        help="the configuration, whose benches without corners run no ngspice")
     args = parser.parse_args(argv)
     try:
-        lines = table(collect(Path(args.run) / "spec", args.without_ngspice))
+        lines = table(collect(Path(args.run) / "spec", benches_without_ngspice(args.config)))
         readme = Path(args.readme)
         readme.write_text(rewrite(readme.read_text(), lines, args.note))
     except (TableError, OSError) as error:

@@ -48,7 +48,10 @@ def test_readme_section_rewritten(tmp_path):
     readme = tmp_path / "README.md"
     readme.write_text(README)
     spec_tree(tmp_path)
-    assert cpu_table.main(["--run", str(tmp_path / "run"), "--readme", str(readme), "--note", "From run X."]) == 0
+    config = tmp_path / "config.toml"
+    config.write_text('[[bench]]\nname = "loop"\ndeck = "a.sp"\n')
+    assert cpu_table.main(["--run", str(tmp_path / "run"), "--readme", str(readme), "--config", str(config),
+                           "--note", "From run X."]) == 0
     text = readme.read_text()
     assert "old" not in text
     assert "From run X.\n\n| bench |" in text
@@ -129,3 +132,10 @@ def test_bench_without_ngspice_is_listed_without_a_time(tmp_path):
 def test_named_bench_without_ngspice_must_be_there(tmp_path):
     with pytest.raises(cpu_table.TableError):
         cpu_table.collect(spec_tree(tmp_path), without_ngspice=("flow",))
+
+
+def test_benches_without_ngspice_are_those_without_corners(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[bench]]\nname = "loop"\ndeck = "a.sp"\n\n'
+                      '[[bench]]\nname = "flow"\ncommand = "x"\nno_corners = "own corners"\n')
+    assert cpu_table.benches_without_ngspice(config) == ("flow",)

@@ -237,9 +237,3 @@ def test_failed_model_run_is_listed(tmp_path):
     assert run_main(run, array, config, sheet) == 0
     assert section_rows(sheet.read_text(), "offsets")[1][7] == "no figure (held_200: ngspice exited with 1)"
 
-
-def test_benches_without_ngspice_are_those_without_corners(tmp_path):
-    config = tmp_path / "config.toml"
-    config.write_text('[[bench]]\nname = "loop"\ndeck = "a.sp"\n\n'
-                      '[[bench]]\nname = "flow"\ncommand = "x"\nno_corners = "own corners"\n')
-    assert datasheet.benches_without_ngspice(config) == ("flow",)
