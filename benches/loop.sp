@@ -1,9 +1,13 @@
-semicap-trim loop: loop gain by Tian's injection at the OTA outputs, frozen in phase 2 and phase 1
+semicap-trim loop: loop gain by Tian's injection at the OTA outputs and at each booster, frozen in phase 2 and phase 1
 .include $ROOT/benches/frozen.inc
 .option method=gear reltol=1e-4
 
+* Run by benches/loop_bench.py on a netlist whose ota parts each booster's output (gbn, gbp) from
+* its cascode's gate (gbn_probe, gbp_probe) with a Tian voltage source, and injects current at the
+* gate side. Both sources are zero outside the booster runs.
 .save v(sense_p) v(sense_n) v(xota.cmc) v(out_p) v(out_n) v(pin_p) v(pin_n) v(vdd)
 + i(vdiff_p) i(vdiff_n)
++ v(xota.gbn) v(xota.gbn_probe) v(xota.gbp) v(xota.gbp_probe) i(v.xota.vprobe_n) i(v.xota.vprobe_p)
 
 .control
 set failures = 0
@@ -19,6 +23,16 @@ set error_normal = $&hold_error_mv
 .include $ROOT/benches/tian_runs.inc
 set margin_normal = $&margin
 set crossing_normal = $&crossing_mhz
+
+* phase 2 frozen: each gain booster's own loop
+set side = n
+.include $ROOT/benches/booster_tian.inc
+set booster_n_margin_phase2 = $&margin
+set booster_n_crossing_phase2 = $&crossing_mhz
+set side = p
+.include $ROOT/benches/booster_tian.inc
+set booster_p_margin_phase2 = $&margin
+set booster_p_crossing_phase2 = $&crossing_mhz
 
 * phase 2 frozen: common-mode loop
 * The CMFB senses the outputs inside the OTA, on the driver side of the break at the pins, so its
@@ -65,6 +79,14 @@ set error_unity = $&hold_error_mv
 .include $ROOT/benches/tian_runs.inc
 set margin_unity = $&margin
 set crossing_unity = $&crossing_mhz
+set side = n
+.include $ROOT/benches/booster_tian.inc
+set booster_n_margin_phase1 = $&margin
+set booster_n_crossing_phase1 = $&crossing_mhz
+set side = p
+.include $ROOT/benches/booster_tian.inc
+set booster_p_margin_phase1 = $&margin
+set booster_p_crossing_phase1 = $&crossing_mhz
 
 * calibration: 250 fF of feedback, phase 2 frozen
 alterparam cal_mode = 1
@@ -93,6 +115,14 @@ echo "phase_margin_cm_deg = $margin_cm"
 echo "crossover_cm_mhz = $crossing_cm"
 echo "phase_margin_unity_deg = $margin_unity"
 echo "crossover_unity_mhz = $crossing_unity"
+echo "booster_n_margin_phase2_deg = $booster_n_margin_phase2"
+echo "booster_n_crossover_phase2_mhz = $booster_n_crossing_phase2"
+echo "booster_p_margin_phase2_deg = $booster_p_margin_phase2"
+echo "booster_p_crossover_phase2_mhz = $booster_p_crossing_phase2"
+echo "booster_n_margin_phase1_deg = $booster_n_margin_phase1"
+echo "booster_n_crossover_phase1_mhz = $booster_n_crossing_phase1"
+echo "booster_p_margin_phase1_deg = $booster_p_margin_phase1"
+echo "booster_p_crossover_phase1_mhz = $booster_p_crossing_phase1"
 
 * simulator time of the run, for the README
 rusage time
