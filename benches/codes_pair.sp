@@ -1,11 +1,11 @@
-semicap-trim codes pair: one code pair at several duties and the next code, 16-cycle averages
+semicap-trim codes pair: one code pair at several duties and the next code, averaged over the dither
 .include $ROOT/benches/fixture.inc
-.model trim_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_ctrl.vvp"] delay=10p
+.model trim_ctrl_rtl d_cosim simulation="ivlng" sim_args=["trim_ctrl.vvp"] delay=10p
 .include $ROOT/benches/cosim.inc
 
 * Run by benches/runner.py once per pair. The runner places mismatch_ff, the code, duty and signal
-* sources and the control variables stop, first_cycle, setting_cycles, settings, step_cycles and
-* signal_ff ahead of this deck.
+* sources and the control variables stop, first_cycle, average_cycles (a list, one count per
+* setting before the step), step_cycles and signal_ff ahead of this deck.
 
 Xdut mass sense_p sense_n out_p out_n vref ibias clk rst_n start load
 + code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 duty_in0 duty_in1 duty_in2 duty_in3
@@ -23,43 +23,13 @@ Xunits unit_top 0 unit_bottom 0 0 0 0 0 0 0 0 0 0 0 0 cal_array
 Vunit_top unit_top 0 0
 Vunit_step unit_bottom 0 pwl(0 0 1u 0 1.1u {vref})
 
-.save v(out_p) v(out_n) v(vdd) i(Vunit_top)
+.save v(out_p) v(out_n) v(vdd) i(Vunit_top) v(xdut.xcontrol.alive)
 
 .control
+set logic_alive = xdut.xcontrol.alive
 .include $ROOT/benches/transient.inc
 
-* 16-cycle averages of each setting, at the end of phase 2, after one cycle of settling
-let setting = 0
-while setting < $settings
-  let first = $first_cycle + $setting_cycles*setting + 1
-  let total = 0
-  let cycle = 0
-  while cycle < 16
-    let t_sample = (first + cycle + 1)*1u - 15n
-    meas tran sample find output at=$&t_sample
-    let total = total + sample
-    let cycle = cycle + 1
-  end
-  let average = total/16
-  echo "average{$&setting}_v = $&average"
-  if setting eq 0
-    let before = average
-  end
-  let setting = setting + 1
-end
-
-* scale factor from the signal step at code c against the first setting, the same code
-let first = $first_cycle + $setting_cycles*$settings + 1
-let after = 0
-let cycle = 0
-while cycle < $step_cycles
-  let t_sample = (first + cycle + 1)*1u - 15n
-  meas tran sample find output at=$&t_sample
-  let after = after + sample/$step_cycles
-  let cycle = cycle + 1
-end
-let scale = (after - before)/$signal_ff*1000
-echo "scale_factor_mv_per_ff = $&scale"
+.include $ROOT/benches/pair_measure.inc
 
 * one kit unit of the array alone
 meas tran unit_charge integ i(Vunit_top) from=0.9u to=1.5u

@@ -2,8 +2,8 @@
 """Command benches on the whole circuit that need more than one ngspice run.
 
 codes: fixed code pairs and duties, one run per pair. trim: the search on transistors for the
-row's mismatch. drift: a trim at the corner's temperature, then the code and duty found held in
-fixed-code mode at that temperature and at 85 C.
+row's mismatch. drift: the code and duty placed from two held codes at the corner's temperature,
+then held in fixed-code mode at that temperature and at 85 C.
 
 The calibration logic runs in Icarus through d_cosim, which cannot be started twice in one
 ngspice session, so every pass is its own ngspice run. Each pass deck is the sign-off header and
@@ -15,6 +15,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import cost
@@ -28,10 +29,13 @@ PAIRS = [(3, 0, (4, 8, 12)), (15, 1, (4, 8, 12)), (27, 0, (4, 8, 12)), (7, 0, (1
 UNIT_FF = 9.3
 SIGNAL_FF = 30
 
-# pair timing in clock cycles: a setting reaches the array at the start of its first cycle and is
-# averaged over the 16 cycles after that one; the last setting is code c with the 30 fF step
+# Pair timing in clock cycles. A setting reaches the array at the start of its first cycle and is
+# averaged over the cycles after that one: 16 where the duty dithers the code, 4 where it does not,
+# because an undithered code puts the same charge in every cycle. The last setting is code c with
+# the 30 fF step, read over its own 4 cycles.
 FIRST_CYCLE = 8
-SETTING_CYCLES = 17
+DITHERED_CYCLES = 16
+PLAIN_CYCLES = 4
 STEP_CYCLES = 4
 PARALLEL = 3
 
@@ -74,16 +78,29 @@ def pair_settings(code, duties):
     return [(code, 0, 0)] + [(code, duty, 0) for duty in duties] + [(code + 1, 0, 0), (code, 0, SIGNAL_FF)]
 
 
-def change_us(index):
-    """Time of the input change that puts setting index on the array, in phase 1 of the cycle before."""
-    return FIRST_CYCLE + SETTING_CYCLES * index - 1 + 0.1
+def average_cycles(settings):
+    """Cycles averaged for each setting but the last, which carries the step."""
+    return [DITHERED_CYCLES if duty else PLAIN_CYCLES for _, duty, _ in settings[:-1]]
 
 
-def pwl(values, delay_us=0):
+def start_cycles(settings):
+    """Cycle in which each setting reaches the array."""
+    starts = [FIRST_CYCLE]
+    for count in average_cycles(settings):
+        starts.append(starts[-1] + 1 + count)
+    return starts
+
+
+def change_us(start_cycle):
+    """Time of the input change that puts a setting on the array, in phase 1 of the cycle before."""
+    return start_cycle - 1 + 0.1
+
+
+def pwl(values, starts, delay_us=0):
     points = [f"0 {values[0]}"]
     for index in range(1, len(values)):
         if values[index] != values[index - 1]:
-            t = change_us(index) + delay_us
+            t = change_us(starts[index]) + delay_us
             points.append(f"{t:g}u {values[index - 1]} {t + 0.01:g}u {values[index]}")
     return "pwl(" + " ".join(points) + ")"
 
@@ -96,18 +113,25 @@ def stimulus(code, sign, duties):
 def setting_stimulus(settings, sign):
     """Sources that put each (magnitude, duty, signal) setting on the array in turn, and the stop in us."""
     level = lambda bit: "{vdd}" if bit else "0"
+    starts = start_cycles(settings)
     lines = []
     for bit in range(5):
-        lines.append(f"Vcode{bit} code_in{bit} 0 " + pwl([level(m >> bit & 1) for m, _, _ in settings]))
+        lines.append(f"Vcode{bit} code_in{bit} 0 " + pwl([level(m >> bit & 1) for m, _, _ in settings], starts))
     lines.append(f"Vcode5 code_in5 0 {level(sign)}")
     for bit in range(4):
-        lines.append(f"Vduty{bit} duty_in{bit} 0 " + pwl([level(d >> bit & 1) for _, d, _ in settings]))
+        lines.append(f"Vduty{bit} duty_in{bit} 0 " + pwl([level(d >> bit & 1) for _, d, _ in settings], starts))
     # A code reaches the array one clock after its input changes, through the logic's register,
     # while the signal acts at once, so the signal moves one cycle later than the code.
-    lines.append("Vsignal signal_ff 0 " + pwl([signal for _, _, signal in settings], delay_us=1))
-    last = len(settings) - 1
-    stop_us = FIRST_CYCLE + SETTING_CYCLES * last + 1 + STEP_CYCLES
+    lines.append("Vsignal signal_ff 0 " + pwl([signal for _, _, signal in settings], starts, delay_us=1))
+    stop_us = starts[-1] + 1 + STEP_CYCLES
     return lines, stop_us
+
+
+def setting_variables(settings, stop_us):
+    """Control variables of benches/codes_pair.sp for the settings."""
+    counts = " ".join(str(count) for count in average_cycles(settings))
+    return {"stop": f"{stop_us}e-6", "first_cycle": FIRST_CYCLE, "average_cycles": f"( {counts} )",
+            "step_cycles": STEP_CYCLES, "signal_ff": SIGNAL_FF}
 
 
 def pass_deck(body_path, params, variables, lines, header, netlist, root=ROOT, commands=()):
@@ -128,35 +152,81 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
+# ngspice lowercases the path in a d_cosim sim_args, so the decks name the compiled logic by a bare
+# file name, and each pass finds a copy of it in its own run folder.
+LOGIC = ROOT / "build" / "rtl" / "trim_ctrl.vvp"
+LOGIC_NAME = "trim_ctrl.vvp"
+NOT_LOADED = "Unable to open input file"
+POLL_S = 0.5
+
+
+def place_logic(work):
+    """Copies the compiled logic into the run folder, unless an equal copy is there already."""
+    logic = LOGIC
+    if not logic.is_file():
+        raise BenchError(f"no compiled logic at {logic}; make build compiles it")
+    target = work / LOGIC_NAME
+    data = logic.read_bytes()
+    if target.is_file() and target.read_bytes() == data:
+        return
+    # passes run side by side in one folder, so the copy appears whole or not at all
+    partial = work / (LOGIC_NAME + ".partial")
+    partial.write_bytes(data)
+    os.replace(partial, target)
+
+
 def start_pass(name, deck_text):
     work = Path(os.environ["SIGNOFF_DIR"])
+    if f'"{LOGIC_NAME}"' in deck_text:
+        place_logic(work)
     (work / ".spiceinit").write_text(spiceinit())
     deck = work / f"{name}.sp"
     deck.write_text(deck_text)
     log = open(work / f"{name}.log", "w")
-    return name, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    # includes inside an include name the project by the variable ROOT, as in decks that signoff runs
+    environment = dict(os.environ, ROOT=str(ROOT))
+    return name, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=work, stdout=log, stderr=subprocess.STDOUT,
+                                       env=environment)
 
 
-def finish_pass(started):
-    """Log text and return code of a started pass."""
+def logic_failed(log_path):
+    """True once Icarus has said in the log that it could not load the logic."""
+    with open(log_path, errors="replace") as log:
+        return NOT_LOADED in log.read(1 << 18)
+
+
+def poll_pass(started):
+    """(log text, return code) of a finished pass, or None while it runs.
+
+    A pass whose logic did not load is stopped at once, because ngspice may otherwise simulate on
+    without it or wait for ever on the dead co-simulation.
+    """
     name, log, process = started
-    returncode = process.wait()
+    returncode = process.poll()
+    if returncode is None:
+        if not logic_failed(log.name):
+            return None
+        process.kill()
+        returncode = process.wait()
     log.close()
     return Path(log.name).read_text(errors="replace"), returncode
 
 
 def run_all(decks, parallel=PARALLEL):
     """Runs (name, deck) pairs at most parallel at a time; (log, return code) of each, in order."""
-    results, running = {}, []
+    results, running, waiting = {}, [], list(decks)
     try:
-        for name, text in decks:
-            if len(running) == parallel:
-                started = running.pop(0)
-                results[started[0]] = finish_pass(started)
-            running.append(start_pass(name, text))
-        while running:
-            started = running.pop(0)
-            results[started[0]] = finish_pass(started)
+        while waiting or running:
+            while waiting and len(running) < parallel:
+                name, text = waiting.pop(0)
+                running.append(start_pass(name, text))
+            for started in list(running):
+                finished = poll_pass(started)
+                if finished is not None:
+                    results[started[0]] = finished
+                    running.remove(started)
+            if running:
+                time.sleep(POLL_S)
     finally:
         for _, log, process in running:
             process.kill()
@@ -169,32 +239,25 @@ def run_passes(decks, parallel=PARALLEL):
     """Logs of the passes in order; any pass that fails fails the bench."""
     logs = []
     for (name, _), (text, returncode) in zip(decks, run_all(decks, parallel)):
+        if NOT_LOADED in text:
+            raise BenchError(f"{name}: the logic did not load, see {name}.log")
         if returncode != 0:
             raise BenchError(f"{name}: ngspice exited with {returncode}, see {name}.log")
         logs.append(text)
     return logs
 
 
-# A transient that stops with a timestep too small is run once more with a little more backward
-# Euler in the trapezoidal rule, and a pass that stops again a last time with Gear. Such stops come
-# and go with small numerical changes (see the design notes), and every try is a whole run.
-RETRY_COMMANDS = ("option xmu=0.3",)
-LAST_COMMANDS = ("option method=gear",)
+# A transient that stops with a timestep too small is run once more with Gear in place of the
+# damped trapezoidal rule. Such stops come and go with small numerical changes (see the design
+# notes), every try is a whole run, and Gear has taken every stopped pass through so far.
+RETRY_COMMANDS = ("option method=gear",)
 STOPPED = re.compile(r"^transient stopped at (\S+)\s*$", re.M)
-
-
-def last_try(deck):
-    """The third try of a pass, made from its second: Gear in place of the damped rule."""
-    name, text = deck
-    second = ".control\n" + "\n".join(RETRY_COMMANDS) + "\n"
-    if second not in text:
-        raise BenchError(f"{name}: no second-try commands to replace")
-    last = ".control\n" + "\n".join(LAST_COMMANDS) + "\n"
-    return name.removesuffix("_again") + "_last", text.replace(second, last, 1)
 
 
 def stopped_at_us(name, text, returncode):
     """Stop time in us of a pass that stopped with a timestep too small; any other failure fails."""
+    if NOT_LOADED in text:
+        raise BenchError(f"{name}: the logic did not load, see {name}.log")
     found = STOPPED.search(text)
     if not found:
         raise BenchError(f"{name}: ngspice exited with {returncode}, see {name}.log")
@@ -202,12 +265,10 @@ def stopped_at_us(name, text, returncode):
 
 
 def run_with_retry(decks, retry_decks, parallel=PARALLEL, run=None):
-    """Logs of the passes in order, and the stop times in us of each pass that was run again.
+    """Logs of the passes in order, and the stop time in us of each pass that was run again.
 
-    A pass that stopped is run once more from retry_decks (same order), and one that stops again a
-    third time with Gear; its log is the logs of its tries in order. stops holds the first stop of
-    each pass run again under its name, and the second under NAME_again. Any other failure, or a
-    third stop, fails the bench.
+    A pass that stopped is run once more from retry_decks (same order); its log is the logs of both
+    tries in order. Any other failure, or a second stop, fails the bench.
     """
     run = run or run_all
     results = run(decks, parallel)
@@ -220,19 +281,8 @@ def run_with_retry(decks, retry_decks, parallel=PARALLEL, run=None):
     if not again:
         return logs, stops
 
-    second = run([retry_decks[index] for index in again], parallel)
-    last = []
-    for index, (text, returncode) in zip(again, second):
-        retry_name = retry_decks[index][0]
-        logs[index] = logs[index] + "\n" + text
-        if returncode != 0:
-            stops[retry_name] = stopped_at_us(retry_name, text, returncode)
-            last.append(index)
-    if not last:
-        return logs, stops
-
-    third_decks = [last_try(retry_decks[index]) for index in last]
-    for index, (name, _), (text, returncode) in zip(last, third_decks, run(third_decks, parallel)):
+    for index, (text, returncode) in zip(again, run([retry_decks[index] for index in again], parallel)):
+        name = retry_decks[index][0]
         if returncode != 0:
             raise BenchError(f"{name}: ngspice exited with {returncode}, see {name}.log")
         logs[index] = logs[index] + "\n" + text
@@ -257,20 +307,15 @@ def duty_errors(averages, duties, scale_mv_per_ff):
 
 
 def with_retry(name, body, params, variables, lines, header, netlist):
-    """A pass and its second try, as (name, deck) pairs."""
+    """A pass and its second try with Gear, as (name, deck) pairs."""
     return ((name, pass_deck(body, params, variables, lines, header, netlist)),
             (f"{name}_again", pass_deck(body, params, variables, lines, header, netlist, commands=RETRY_COMMANDS)))
 
 
 def print_stops(stops):
-    seconds = {name for name in stops if name.endswith("_again")}
-    print(f"passes_run_again = {len(stops) - len(seconds)}")
-    print(f"passes_run_with_gear = {len(seconds)}")
+    print(f"passes_run_again = {len(stops)}")
     for name, stopped in stops.items():
-        if name in seconds:
-            print(f"{name.removesuffix('_again')}_second_stop_us = {stopped:.6g}")
-        else:
-            print(f"{name}_first_stop_us = {stopped:.6g}")
+        print(f"{name}_stop_us = {stopped:.6g}")
 
 
 def codes():
@@ -281,8 +326,7 @@ def codes():
         mismatch = (1 - 2 * sign) * (code + 0.5) * UNIT_FF
         lines, stop_us = stimulus(code, sign, duties)
         params = {"mismatch_ff": f"{mismatch:.4f}"}
-        variables = {"stop": f"{stop_us}e-6", "first_cycle": FIRST_CYCLE, "setting_cycles": SETTING_CYCLES,
-                     "settings": len(duties) + 2, "step_cycles": STEP_CYCLES, "signal_ff": SIGNAL_FF}
+        variables = setting_variables(pair_settings(code, duties), stop_us)
         first, again = with_retry(f"pair{index}", ROOT / "benches" / "codes_pair.sp", params, variables, lines,
                                   header, netlist)
         decks.append(first)
@@ -307,9 +351,44 @@ def codes():
     print(cost.report(cost.totals(blocks)))
 
 
+# The search of benches/trim.sp starts in cycle 6 and takes ten windows of 18 cycles, each ending
+# in a decision cycle whose strobe rises 3 to 6 ns after the clock edge and falls with clk.
+SEARCH_START_CYCLE = 6
+WINDOW_CYCLES = 18
+WINDOWS = 10
+# spans in ns after the rising and the falling clock edge of a decision cycle, and the spacing of
+# the breakpoints in ps
+STROBE_SPANS_NS = ((2.5, 8.5), (500.0, 503.5))
+GUIDE_SPACING_PS = 100
+
+
+def decision_cycles():
+    return [SEARCH_START_CYCLE + WINDOW_CYCLES * (window + 1) - 1 for window in range(WINDOWS)]
+
+
+def strobe_guide(cycles, spans=STROBE_SPANS_NS, spacing_ps=GUIDE_SPACING_PS):
+    """A source with a breakpoint every spacing_ps through each strobe edge of the cycles given.
+
+    Its corners hold the integrator's step to a few tens of ps while the StrongARM regenerates and
+    while it is cleared, so that the latch is resolved over many time points. Over one long step
+    the solver can settle either of the latch's states (design notes, strobes).
+    """
+    times = []
+    for cycle in cycles:
+        for start, stop in spans:
+            count = int(round((stop - start) * 1000 / spacing_ps))
+            times += [cycle * 1000 + start + index * spacing_ps / 1000 for index in range(count + 1)]
+    points = [f"{time:.4f}n 0" for time in times]
+    lines = ["Vguide guide 0 pwl(" + " ".join(points[:8])]
+    lines += ["+ " + " ".join(points[index:index + 8]) for index in range(8, len(points), 8)]
+    lines[-1] += ")"
+    return lines + ["Rguide guide 0 1meg"]
+
+
 def trim_pass(params, header, netlist):
     """Log of one whole trim, run again where it stopped, and the stops."""
-    first, again = with_retry("trim", ROOT / "benches" / "trim.sp", params, {}, [], header, netlist)
+    guide = strobe_guide(decision_cycles())
+    first, again = with_retry("trim", ROOT / "benches" / "trim.sp", params, {}, guide, header, netlist)
     (text,), stops = run_with_retry([first], [again], parallel=1)
     return text, stops
 
@@ -344,10 +423,32 @@ def held_residual_ff(average_v, scale_mv_per_ff):
 
 def held_with_retry(name, sign, magnitude, duty, params, header, netlist):
     """A pass that holds a sign, code and duty in fixed-code mode, then steps the signal, and its second try."""
-    lines, stop_us = setting_stimulus([(magnitude, duty, 0), (magnitude, duty, SIGNAL_FF)], sign)
-    variables = {"stop": f"{stop_us}e-6", "first_cycle": FIRST_CYCLE, "setting_cycles": SETTING_CYCLES,
-                 "settings": 1, "step_cycles": STEP_CYCLES, "signal_ff": SIGNAL_FF}
+    settings = [(magnitude, duty, 0), (magnitude, duty, SIGNAL_FF)]
+    lines, stop_us = setting_stimulus(settings, sign)
+    variables = setting_variables(settings, stop_us)
     return with_retry(name, ROOT / "benches" / "codes_pair.sp", params, variables, lines, header, netlist)
+
+
+def bracket(mismatch_ff, unit_ff=UNIT_FF):
+    """Sign and two codes, two apart, on either side of the code that trims mismatch_ff with nominal units."""
+    middle = abs(mismatch_ff) / unit_ff
+    low = int(math.floor(middle)) - 1 if middle >= 1 else 0
+    if low + 2 > 31:
+        raise BenchError(f"{mismatch_ff} fF lies beyond the array")
+    return (0 if mismatch_ff > 0 else 1), low, low + 2
+
+
+def interpolated_code(low, high, average_low, average_high):
+    """Code and duty where the readout crosses zero on the line through two held codes."""
+    if not average_low > 0 > average_high:
+        raise BenchError(f"held codes {low} and {high} read {average_low:.4g} and {average_high:.4g} V, "
+                         "which do not bracket zero")
+    position = low + (high - low) * average_low / (average_low - average_high)
+    code = int(math.floor(position))
+    duty = int(round((position - code) * 16))
+    if duty == 16:
+        code, duty = code + 1, 0
+    return code, duty
 
 
 def drift():
@@ -355,15 +456,20 @@ def drift():
     work = Path(os.environ["SIGNOFF_DIR"])
     params = {"mismatch_ff": DRIFT_MISMATCH_FF}
 
-    # trim at the corner's own temperature
-    trim_log, stops = trim_pass(params, header, netlist)
-    trim_figures = parse_figures(trim_log)
-    sign, magnitude, duty, trim_residual = require(
-        trim_figures, ["code_sign", "code_magnitude", "duty", "residual_signed_ff"], "trim")
-    sign, magnitude, duty = int(round(sign)), int(round(magnitude)), int(round(duty))
-    blocks = cost.parse(trim_log)
+    # A part trimmed in production: two held codes read at the trim temperature place the code and
+    # duty on the line between them, and these are loaded. The search itself is the trim bench's.
+    sign, low, high = bracket(DRIFT_MISMATCH_FF)
+    settings = [(high, 0, 0), (low, 0, 0), (high, 0, SIGNAL_FF)]
+    lines, stop_us = setting_stimulus(settings, sign)
+    variables = setting_variables(settings, stop_us)
+    first, again = with_retry("bracket", ROOT / "benches" / "codes_pair.sp", params, variables, lines, header,
+                              netlist)
+    (bracket_log,), stops = run_with_retry([first], [again], parallel=1)
+    average_high, average_low = require(parse_figures(bracket_log), ["average0_v", "average1_v"], "bracket")
+    magnitude, duty = interpolated_code(low, high, average_low, average_high)
+    blocks = cost.parse(bracket_log)
 
-    # the code and duty found, held at the trim temperature and hot
+    # the code and duty placed, held at the trim temperature and hot
     hot_header = work / "header_hot.spice"
     hot_header.write_text(header_at(Path(header).read_text(), HOT_C))
     held = held_with_retry("held", sign, magnitude, duty, params, header, netlist)
@@ -377,10 +483,11 @@ def drift():
         print(f"{name}_scale_factor_mv_per_ff = {scale:.5g}")
         blocks += cost.parse(text)
 
+    print(f"bracket_low_average_v = {average_low:.5g}")
+    print(f"bracket_high_average_v = {average_high:.5g}")
     print(f"code_sign = {sign}")
     print(f"code_magnitude = {magnitude}")
     print(f"duty = {duty}")
-    print(f"trim_residual_ff = {trim_residual:.5g}")
     print(f"held_residual_ff = {residuals[0]:.5g}")
     print(f"hot_residual_ff = {residuals[1]:.5g}")
     print(f"offset_shift_ff = {abs(residuals[1] - residuals[0]):.5g}")

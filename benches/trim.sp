@@ -1,6 +1,6 @@
 semicap-trim whole circuit: search on transistors for {mismatch_ff}, then readout and a 30 fF step
 .include $ROOT/benches/fixture.inc
-.model trim_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_ctrl.vvp"] delay=10p
+.model trim_ctrl_rtl d_cosim simulation="ivlng" sim_args=["trim_ctrl.vvp"] delay=10p
 .include $ROOT/benches/cosim.inc
 
 Xdut mass sense_p sense_n out_p out_n vref ibias clk rst_n start load
@@ -29,11 +29,12 @@ Vduty3 duty_in3 0 0
 * 30 fF step in phase 1 of cycle 216
 Vsignal signal_ff 0 pwl(0 0 216.1u 0 216.11u 30)
 
-.save v(out_p) v(out_n) v(done) v(out_of_range) v(vdd) v(xdut.xanalog.strobe)
+.save v(out_p) v(out_n) v(done) v(out_of_range) v(vdd) v(xdut.xanalog.strobe) v(xdut.xcontrol.alive)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(duty0) v(duty1) v(duty2) v(duty3)
 
 .control
 set stop = 234e-6
+set logic_alive = xdut.xcontrol.alive
 .include $ROOT/benches/transient.inc
 .include $ROOT/benches/trim_measure.inc
 .endc

@@ -3,7 +3,7 @@
 
 module trim_ctrl_cosim (
     input  logic [0:14] pins_in,
-    output logic [0:26] pins_out
+    output logic [0:27] pins_out
 );
 
     logic [5:0] code_in, sel_p, sel_n, code;
@@ -24,6 +24,9 @@ module trim_ctrl_cosim (
     end
 
     assign pins_out[12:16] = {cal, wrst, hold, done, out_of_range};
+
+    // Held high from time zero, so a deck can tell that Icarus loaded the logic at all.
+    assign pins_out[27] = 1'b1;
 
     trim_ctrl core (
         .clk(pins_in[0]),

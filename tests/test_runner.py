@@ -135,11 +135,12 @@ def decoded(table, t_us):
     return bits("Vcode", 5), bits("Vduty", 4), level_at(table["Vsignal"], t_us)
 
 
-# settings change at 24.1, 41.1, 58.1, 75.1 and 92.1 us
+# undithered settings are averaged over 4 cycles and dithered ones over 16, so the pair at code 7
+# changes at 12.1, 29.1, 46.1 and 51.1 us and steps at 52.1 us
 @pytest.mark.parametrize("code,sign,duties,expected,stop", [
-    (7, 0, (1, 8), {10: (7, 0, 0), 30: (7, 1, 0), 50: (7, 8, 0), 70: (8, 0, 0), 80: (7, 0, 30)}, 81),
-    (15, 1, (4, 8, 12), {10: (15, 0, 0), 30: (15, 4, 0), 50: (15, 8, 0), 70: (15, 12, 0), 90: (16, 0, 0),
-                         97: (15, 0, 30)}, 98),
+    (7, 0, (1, 8), {10: (7, 0, 0), 20: (7, 1, 0), 40: (7, 8, 0), 50: (8, 0, 0), 55: (7, 0, 30)}, 57),
+    (15, 1, (4, 8, 12), {10: (15, 0, 0), 20: (15, 4, 0), 40: (15, 8, 0), 60: (15, 12, 0), 66: (16, 0, 0),
+                         72: (15, 0, 30)}, 74),
 ])
 def test_stimulus_holds_each_setting(code, sign, duties, expected, stop):
     lines, stop_us = runner.stimulus(code, sign, duties)
@@ -154,14 +155,14 @@ def test_stimulus_holds_each_setting(code, sign, duties, expected, stop):
 def test_stimulus_of_the_single_duty_pair():
     lines, _ = runner.stimulus(7, 0, (1, 8))
     table = sources(lines)
-    assert table["Vcode0"] == "pwl(0 {vdd} 58.1u {vdd} 58.11u 0 75.1u 0 75.11u {vdd})"
-    assert table["Vcode3"] == "pwl(0 0 58.1u 0 58.11u {vdd} 75.1u {vdd} 75.11u 0)"
+    assert table["Vcode0"] == "pwl(0 {vdd} 46.1u {vdd} 46.11u 0 51.1u 0 51.11u {vdd})"
+    assert table["Vcode3"] == "pwl(0 0 46.1u 0 46.11u {vdd} 51.1u {vdd} 51.11u 0)"
     assert table["Vcode4"] == "pwl(0 0)"
-    assert table["Vduty0"] == "pwl(0 0 24.1u 0 24.11u {vdd} 41.1u {vdd} 41.11u 0)"
-    assert table["Vduty3"] == "pwl(0 0 41.1u 0 41.11u {vdd} 58.1u {vdd} 58.11u 0)"
-    assert table["Vsignal"] == "pwl(0 0 76.1u 0 76.11u 30)"
+    assert table["Vduty0"] == "pwl(0 0 12.1u 0 12.11u {vdd} 29.1u {vdd} 29.11u 0)"
+    assert table["Vduty3"] == "pwl(0 0 29.1u 0 29.11u {vdd} 46.1u {vdd} 46.11u 0)"
+    assert table["Vsignal"] == "pwl(0 0 52.1u 0 52.11u 30)"
     assert lines[0].startswith("Vcode0 code_in0 0 ")
-    assert "Vsignal signal_ff 0 pwl(0 0 76.1u 0 76.11u 30)" in lines
+    assert "Vsignal signal_ff 0 pwl(0 0 52.1u 0 52.11u 30)" in lines
 
 
 def test_signal_lags_the_code_by_one_cycle():
@@ -170,7 +171,7 @@ def test_signal_lags_the_code_by_one_cycle():
     table = sources(lines)
     last_code_change = float(table["Vcode4"].split()[-2].rstrip("u"))
     signal_change = float(table["Vsignal"].split()[-2].rstrip("u"))
-    assert last_code_change == pytest.approx(92.11)
+    assert last_code_change == pytest.approx(68.11)
     assert signal_change == pytest.approx(last_code_change + 1)
 
 
@@ -266,9 +267,9 @@ def test_held_setting_keeps_code_and_duty_and_steps_the_signal():
     assert sources["Vcode5"].endswith("{vdd}")
     assert sources["Vduty0"].endswith("pwl(0 {vdd})")
     assert sources["Vduty3"].endswith("pwl(0 0)")
-    change = runner.change_us(1) + 1
-    assert f"{change:g}u 0 {change + 0.01:g}u 30" in sources["Vsignal"]
-    assert stop == runner.FIRST_CYCLE + runner.SETTING_CYCLES + 1 + runner.STEP_CYCLES
+    # a dithered code is averaged over 16 cycles, so the step comes 17 cycles after the first setting
+    assert "pwl(0 0 25.1u 0 25.11u 30)" in sources["Vsignal"]
+    assert stop == 25 + 1 + runner.STEP_CYCLES
 
 
 
@@ -304,52 +305,92 @@ def test_stopped_pass_runs_again_and_keeps_both_logs():
     assert stops == {"b": pytest.approx(55.5041)}
 
 
-def test_second_try_decks_keep_the_first_ones_and_add_the_damping(tmp_path):
+def test_second_try_decks_keep_the_first_ones_and_change_to_gear(tmp_path):
     body = tmp_path / "body.sp"
     body.write_text("title\n.control\ntran 1n 1u\n.endc\n.end\n")
     first, again = runner.with_retry("trim", body, {"mismatch_ff": 200}, {}, [], "h.spice", "n.spice")
     assert first[0] == "trim" and again[0] == "trim_again"
-    assert "option xmu=0.3" not in first[1]
-    assert again[1] == first[1].replace(".control\n", ".control\noption xmu=0.3\n", 1)
+    assert "method=gear" not in first[1]
+    assert again[1] == first[1].replace(".control\n", ".control\noption method=gear\n", 1)
 
 
-SECOND_TRY = "title\n.control\noption xmu=0.3\ntran 1n 1u\n.endc\n"
-SECOND_STOP_LOG = "transient_us = 77\ntransient stopped at 7.70057E-05\n"
-
-
-def test_pass_that_stops_twice_runs_a_third_time_with_gear():
-    run, calls = fake_runs({"a": (STOPPED_LOG, 1), "a_again": (SECOND_STOP_LOG, 1), "a_last": ("x = 4\n", 0)})
-    decks = []
-
-    def recording(batch, parallel):
-        decks.extend(batch)
-        return run(batch, parallel)
-
-    logs, stops = runner.run_with_retry([("a", "")], [("a_again", SECOND_TRY)], run=recording)
-    assert calls == [["a"], ["a_again"], ["a_last"]]
-    assert decks[-1] == ("a_last", "title\n.control\noption method=gear\ntran 1n 1u\n.endc\n")
-    assert logs[0].startswith(STOPPED_LOG) and SECOND_STOP_LOG in logs[0] and logs[0].endswith("x = 4\n")
-    assert stops == {"a": pytest.approx(55.5041), "a_again": pytest.approx(77.0057)}
-
-
-def test_stops_print_first_and_second_times(capsys):
-    runner.print_stops({"a": 55.5041, "b": 72.0, "b_again": 77.0057})
+def test_stops_print_each_pass_run_again(capsys):
+    runner.print_stops({"a": 55.5041, "b": 72.0})
     lines = capsys.readouterr().out.splitlines()
-    assert lines == ["passes_run_again = 2", "passes_run_with_gear = 1", "a_first_stop_us = 55.5041",
-                     "b_first_stop_us = 72", "b_second_stop_us = 77.0057"]
+    assert lines == ["passes_run_again = 2", "a_stop_us = 55.5041", "b_stop_us = 72"]
 
 
-def test_last_try_needs_the_second_try_commands():
-    with pytest.raises(runner.BenchError):
-        runner.last_try(("a_again", "title\n.control\ntran 1n 1u\n.endc\n"))
+def test_no_stop_prints_none_run_again(capsys):
+    runner.print_stops({})
+    assert capsys.readouterr().out.splitlines() == ["passes_run_again = 0"]
 
 
 @pytest.mark.parametrize("outcomes", [
     {"a": ("search did not finish by cycle 199\n", 1)},
     {"a": (STOPPED_LOG, 1), "a_again": ("search did not finish by cycle 199\n", 1)},
-    {"a": (STOPPED_LOG, 1), "a_again": (STOPPED_LOG, 1), "a_last": (STOPPED_LOG, 1)},
+    {"a": (STOPPED_LOG, 1), "a_again": (STOPPED_LOG, 1)},
 ])
-def test_other_failures_and_third_stops_fail(outcomes):
+def test_other_failures_and_second_stops_fail(outcomes):
     run, _ = fake_runs(outcomes)
     with pytest.raises(runner.BenchError):
-        runner.run_with_retry([("a", "")], [("a_again", SECOND_TRY)], run=run)
+        runner.run_with_retry([("a", "")], [("a_again", "")], run=run)
+
+
+# drift: the code placed from two held codes
+
+def test_bracket_straddles_the_nominal_code():
+    assert runner.bracket(200) == (0, 20, 22)
+    assert runner.bracket(-150) == (1, 15, 17)
+
+
+def test_bracket_beyond_the_array_fails():
+    with pytest.raises(runner.BenchError, match="beyond"):
+        runner.bracket(300)
+
+
+@pytest.mark.parametrize("low_v, high_v, expected", [
+    (0.1, -0.1, (21, 0)),      # halfway between codes 20 and 22
+    (0.15, -0.05, (21, 8)),    # three quarters of the way
+    (0.05, -0.15, (20, 8)),    # a quarter of the way
+    (0.001, -0.2, (20, 0)),    # just past code 20
+])
+def test_interpolated_code(low_v, high_v, expected):
+    assert runner.interpolated_code(20, 22, low_v, high_v) == expected
+
+
+def test_interpolated_duty_of_sixteen_carries_into_the_code():
+    # 20 + 2 x 0.999 = 21.998, a duty of 15.97 rounds to the next code
+    assert runner.interpolated_code(20, 22, 0.999, -0.001) == (22, 0)
+
+
+@pytest.mark.parametrize("low_v, high_v", [(-0.1, 0.1), (0.1, 0.05), (-0.05, -0.1), (0.0, -0.1)])
+def test_held_codes_that_do_not_bracket_zero_fail(low_v, high_v):
+    with pytest.raises(runner.BenchError, match="bracket"):
+        runner.interpolated_code(20, 22, low_v, high_v)
+
+
+# breakpoints through the strobes
+
+def test_decision_cycles_of_the_search():
+    assert runner.decision_cycles() == [23, 41, 59, 77, 95, 113, 131, 149, 167, 185]
+
+
+def guide_times(lines):
+    text = " ".join(line.removeprefix("+ ") for line in lines[:-1])
+    assert text.startswith("Vguide guide 0 pwl(") and text.endswith(")")
+    values = text[len("Vguide guide 0 pwl("):-1].split()
+    assert values[1::2] == ["0"] * (len(values) // 2)
+    return [float(value.removesuffix("n")) for value in values[0::2]]
+
+
+def test_guide_covers_both_strobe_edges_of_each_decision_cycle():
+    times = guide_times(runner.strobe_guide([23, 41], spans=((2.5, 8.5), (500.0, 503.5)), spacing_ps=100))
+    assert times == sorted(times)
+    assert times[0] == pytest.approx(23002.5)
+    assert min(t for t in times if t > 23100) == pytest.approx(23500.0)
+    assert max(t for t in times if t < 24000) == pytest.approx(23503.5)
+    assert times[-1] == pytest.approx(41503.5)
+    steps = [later - earlier for earlier, later in zip(times, times[1:]) if later - earlier < 1]
+    assert steps == pytest.approx([0.1] * len(steps))
+    # 61 corners over the rising edge and 36 over the falling edge, in each of the two cycles
+    assert len(times) == 2 * (61 + 36)
