@@ -412,3 +412,95 @@ Curves and the readout's exit code
    exits 1 when a row is missed at a corner that the row does not name, and the readout bench
    at typical reads 0.69% settling. ngspice resolves an ``.include`` from the folder it runs in,
    not the deck's, so the curve decks include their header and cells by absolute path.
+
+Cost and robustness of the whole-circuit runs
+---------------------------------------------
+
+The entries below come from experiments outside the sign-off on the trim deck as ``signoff sim``
+writes it (+200 fF, schematic cells with the extracted array), each cycle profiled by pausing the
+transient at fixed instants and reading ``rusage`` in between. Seconds are this machine's; the
+counts are what compare.
+
+Where the iterations go
+   Over cycles 15 to 25 of the trim at typical (the first window, output saturated) a cycle
+   takes 1496 Newton iterations: 535 in the 10 ns after the rising clock edge, 524 after the
+   falling one, 199 from 10 to 45 ns (the OTA leaving saturation and the ``lclk`` edge), and
+   70 and 168 in the settled stretches of phase 1 and phase 2. There are 272 accepted and 85
+   rejected time points a cycle, at 4.2 iterations each. Raising ``itl4`` from 10 to 40
+   changed no count, so every rejection is a truncation-error rejection, not a Newton failure.
+   None of these changed the counts by more than 2%: the booster outputs held at a fixed bias,
+   the comparator never strobed, the clock from an ideal source in place of the kit inverter,
+   the hold latch held closed, the bias current from an ideal source, cap_cmim without its
+   55 mohm plate resistance, KLU against Sparse 1.3, ``xmu`` from 0.1 to 0.5, ``abstol`` 1e-10
+   and ``vntol`` 1e-5. The time points follow the charge tolerance: ``chgtol`` 2e-14, 3e-14
+   and 5e-14 (default 1e-14) cut the iterations a cycle to 1312, 1235 and 1120. Gear took 1948.
+   ``perf`` puts 77% of the CPU in the PSP evaluation (about 350 instances), so the cost of an
+   iteration follows the transistor count, and the cost of a trim the iterations.
+
+Decisions flipped at trtol 7
+   The trim at typical, +200 fF, with ``xtrtol`` 7 ended on code 13 with 164 fF left. Its
+   window outputs read +1042, +841, +987 mV and on, all saturated positive, yet the decision
+   of the second window was taken as 0. At the strobe's fall (41.501 us) a single time step of
+   485 ps carried ``clk`` from 1.2 to 0.83 V, and the solver settled the StrongARM in the
+   opposite state before it was cleared, which reset the output latch. In another run the
+   fourth window flipped on the strobe's rise, where one 807 ps step spanned the whole
+   regeneration. At trtol 1 the same edges take 20 to 35 ps steps and decide correctly. The
+   circuit is not marginal there: the preamplifier outputs sit 0.5 V apart. The trim now gives
+   the integrator a breakpoint every 100 ps from 2.5 to 8.5 ns after the rising clock edge and
+   from 0 to 3.5 ns after the falling one, in each of the ten decision cycles (a zero-valued
+   source in ``benches/runner.py``). With it, trtol 7 took the search at typical, +200 fF,
+   sample 1 to code 21 as trtol 1 does, but a duty step lower: its tenth window, at code 21 and
+   duty 1, read -0.106 fF against +0.264 fF at trtol 1. trtol 7 stays out.
+
+A looser charge tolerance
+   ``chgtol`` raises the floor of the charge that the truncation error is judged against, which
+   matters for the small nodes of the kit cells. On the nominal trim at typical with the strobe
+   breakpoints, 5e-14 took 247,154 iterations against 328,223 and ended on the same code and
+   duty with the residual 0.025 fF and the last window 0.024 fF from the default's; 2e-14 took
+   287,607 and moved them by 0.012 and 0.011 fF. Over the twelve sign-off trims, though, 5e-14
+   stopped four passes with a timestep too small early in the run (1.563 us twice, 5.505 and
+   10.505 us), so the default stays.
+
+Strobe breakpoints at trtol 1
+   With the breakpoints the twelve trims of the sign-off end on the same sign, code and duty as
+   in the run through ``.ci/run`` at commit d5d3935, with residuals equal to the third decimal.
+   The nominal trim at typical (``make trim``), which stopped at the tenth strobe (185.004 us),
+   and slow_cold -150 fF sample 2, which stopped at 153 us and at 77.006 us, now run through on
+   their first try. They add about 2% of time points.
+
+A stop at an ordinary clock edge, slow and cold
+   slow_cold +200 fF sample 2 stops with a timestep too small at 72.000 us, the clock source's
+   breakpoint at the start of an integrating cycle, with or without the strobe breakpoints and
+   with the strobe gate's inputs reordered. The run spends about 110,000 iterations there while
+   its rejected time points grow by only about 220, and ngspice records no node that failed to
+   converge, so the step collapses without a Newton failure. A pause at 71.99 us, ``abstol``
+   1e-10 or an ideal 10 pF in place of the ``vref`` decoupling each take the run through, and
+   ``abstol`` 1e-11 or ``rshunt`` 1e12 do not, so the stop hangs on small numerical changes and
+   its cause is not found. The second try of such a pass now runs Gear, which has taken every
+   stopped pass through so far; the damped trapezoidal rule with ``xmu`` 0.3 stopped this one
+   again at 81.504 us.
+
+Logic that never loaded
+   ngspice lowercases the path in a d_cosim ``sim_args``, so in a checkout under a folder with
+   capitals Icarus could not open the logic, and the trims ran on with dead logic or waited for
+   ever. The runner now copies the compiled logic into each run folder and the decks name it
+   there, the runner stops a pass as soon as Icarus reports that it cannot open the file, and
+   each co-simulated deck pauses at 1.5 us and quits unless the logic's ``alive`` output (held
+   high by the co-simulation wrapper) is high.
+
+Gain boosters' own loops
+   Each booster's loop is broken at its cascode's gate on a copy of the netlist with a 0 V
+   source there (``benches/loop_bench.py``). In phase 2 the margins are 54 to 57 degrees at
+   about 60 MHz, and in phase 1, with the OTA in unity gain, 47 to 49 degrees, the least
+   47.4 degrees (typical, mismatch sample 1). The row asks for 45.
+
+Drift from a placed code
+   ``drift`` spent most of its time on a whole search, whose result the trim rows already
+   prove. It now holds codes 20 and 22 at 27 C, places the code and duty where the line through
+   their readouts crosses zero, as a part trimmed in production would be, and holds that code at
+   27 C and at 85 C: 83 us of whole-circuit transient in place of 294 us.
+
+Shorter averages of undithered codes
+   An undithered code puts the same charge into every cycle, so ``codes`` averages codes c and
+   c + 1 at duty 0 over 4 cycles and only the dithered settings over 16: 279 us of transient for
+   the four pairs in place of 375 us.

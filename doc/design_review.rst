@@ -1,10 +1,12 @@
 Design review of the plan
 =========================
 
-The plan was reviewed twice. Before any design work, reviewers who had only the specification
-and the plan worked concrete cases through it by hand (F1 to F6, R1 and R2). After the first cut,
-its netlist was read and its whole-circuit runs were profiled, which gave F7 to F14 and the third
-version of the plan with correlated double sampling. Each fault below was shown with a failing
+The plan was reviewed three times. Before any design work, reviewers who had only the
+specification and the plan worked concrete cases through it by hand (F1 to F6, R1 and R2). After
+the first cut, its netlist was read and its whole-circuit runs were profiled, which gave F7 to
+F14 and the third version of the plan with correlated double sampling. After the corners, the
+drawn array, the model and the logic were built, the design was read and run again, which gave
+F15 to F21, F27 and F28. Each fault below was shown with a failing
 case. The table names the test or run that now covers each case. Entries marked "not built yet"
 name a part that is still on ``signoff/pending``.
 
@@ -147,7 +149,8 @@ name a part that is still on ``signoff/pending``.
        ``readout`` without co-simulation, and ``steps`` on the damped trapezoidal rule. Raising
        the XSPICE transient tolerance back to 7 ran a trim 2.2 times faster, but it stopped some
        mismatch runs and ended a whole search on the wrong code, so it stays at 1. A trim costs
-       4.8 s of CPU a simulated microsecond against the 2 s aimed at, which is not met.
+       4.8 s of CPU a simulated microsecond against the 2 s aimed at, which is not met
+       (see F21).
      - ngspice's own counts printed by every whole-circuit bench (``benches/cost.py``), and the
        sign-off's CPU in the README.
    * - F14
@@ -157,3 +160,73 @@ name a part that is still on ``signoff/pending``.
      - Each summing node follows the opposite output and the CMFB control node the output common
        mode, as S_u does in phase 1.
      - The three margin rows and the own row unity_gain_margin at every corner.
+   * - F15
+     - ``model_agreement`` holds the model's code and duty on transistors and compares readout
+       residuals, so the window's integration, the comparator's offset, the OTA offset's weight
+       in a window and S_o's charge never meet a transistor figure.
+     - high
+     - The model bench also runs one calibration window at the model's final code and duty and
+       compares its output with the model's.
+     - Not built yet (``signoff/pending``).
+   * - F16
+     - The model takes the summing nodes' common-mode move as a line through codes 0 and 8, which
+       fast and hot says nothing about the trim codes 17 to 22 (0.33 fF at code 22).
+     - high
+     - Block runs measure the move at the trim codes on each side.
+     - Not built yet (``model_agreement`` at fast_hot in ``signoff/pending``).
+   * - F17
+     - The model's flicker and OTA noise terms are typed-in constants, and several model tests
+       cannot fail for a model error.
+     - medium
+     - Noise terms from the ``noise`` bench at the corner, and tests with known answers.
+     - Not built yet.
+   * - F18
+     - ``readout`` settling is 1.59% at fast_hot and 1.73% fast and hot at 1.08 V against 0.5%;
+       the locked row sits at slow_cold.
+     - medium
+     - More OTA current, and an own row at typical and fast_hot.
+     - Not built yet (own key ``settling_beyond_slow_cold`` in ``signoff/pending``).
+   * - F19
+     - ``load`` or ``start`` on the edge that starts a decision cycle moves the select lines
+       while the integrator holds.
+     - low
+     - ``load`` and ``start`` take effect outside a decision cycle.
+     - Not built yet.
+   * - F20
+     - The trim at typical, +200 fF, with the transient tolerance at 7 ended on code 13 with
+       165 fF left.
+     - high
+     - The second window's decision flipped at the strobe's fall, where one 485 ps step crossed
+       the StrongARM's clearing with the window output at +841 mV; another run flipped the
+       fourth on the strobe's rise. The circuit is not marginal there. The trim gives the
+       integrator breakpoints every 100 ps through both strobe edges of each decision cycle.
+       With them the tolerance of 7 still read the tenth window 0.37 fF off, so it stays at 1.
+     - ``trim`` (every row of it), and the runs recorded in the design notes (decisions flipped
+       at trtol 7, strobe breakpoints at trtol 1).
+   * - F21
+     - The whole-circuit transient takes 4.2 Newton iterations a time point and about 1450 a
+       simulated microsecond, and slow_cold trims stop with a timestep too small.
+     - high
+     - The profile of a cycle (design notes) shows truncation-error rejections at the clock edges
+       and no single node or block behind them. Strobe stops are mended by the strobe
+       breakpoints; the stop of slow_cold +200 fF sample 2 at an integrating cycle's clock edge
+       is not understood and runs through on its second try with Gear. ``drift`` and ``codes``
+       simulate less time. The aim of 2 s of CPU a simulated microsecond is not met.
+     - Every whole-circuit bench prints ngspice's counts and ``passes_run_again``; the README's
+       CPU table; own key ``whole_circuit_cost`` in ``signoff/pending``.
+   * - F27
+     - In a checkout under a folder with capitals ngspice lowercased the d_cosim path, the logic
+       never loaded, and the trims ran on to their end or hung.
+     - high
+     - The runner copies the compiled logic into each run folder and the decks name it there; a
+       pass stops when Icarus cannot open it; every co-simulated deck fails at 1.5 us unless the
+       logic's ``alive`` node is high.
+     - ``tests/test_cosim_path.py`` runs the logic from a run folder with capitals in its path,
+       and a missing file and a dead node fail.
+   * - F28
+     - No row showed the two gain-boost loops stable.
+     - medium
+     - ``loop`` measures each booster's loop by Tian's method at its cascode's gate, phases 1
+       and 2 frozen.
+     - Own row ``booster_margin`` (at least 45 degrees) at every corner with the trim rows'
+       mismatch samples.

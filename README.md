@@ -86,7 +86,7 @@ adds the calibration logic.
 | `feedback` | sense_p sense_n out_p out_n vcm az fbc cal rst2 vdd vss | 50 fF and 200 fF feedback, S_u (T-switch), S_o (transmission gate with dummies), connect and reset switches of the 200 fF |
 | `comparator` | inp inn strobe out vdd vss | PMOS preamplifier and StrongARM latch with a set-reset output |
 | `phases` | clk hold cal wrst phi1 phi2 az fbc rst2 strobe lclk vdd vss | non-overlapping phases with the phase-1 skip, switch controls, strobe and `lclk` |
-| `trim_ctrl_cosim` | clk rst_n start decision load code_in0..5 duty_in0..3, sel_p0..5 sel_n0..5 cal wrst hold done out_of_range code0..5 duty0..3 vdd vss | `rtl/trim_ctrl.sv` in Icarus through d_cosim, with kit buffers on the lines that reach switches |
+| `trim_ctrl_cosim` | clk rst_n start decision load code_in0..5 duty_in0..3, sel_p0..5 sel_n0..5 cal wrst hold done out_of_range code0..5 duty0..3 vdd vss | `rtl/trim_ctrl.sv` in Icarus through d_cosim, with kit buffers on the lines that reach switches, and an internal node `alive` that the wrapper holds high |
 
 ## Layout
 
@@ -137,6 +137,30 @@ platform, repairs at the slow and fast corners, and times the routed result in O
 at a time with a 5% derate, at a 10 ns constraint on `lclk` (the select lines have more than
 450 ns). The planted logic fault tests the trial code for 31 in the last coarse window, which
 the bench catches.
+
+## Whole-circuit runs
+
+The benches that run the whole circuit with the logic (`trim`, `codes`, `drift`, the held runs of
+`model`) are command benches in `benches/runner.py`, one ngspice run per pass, because the Icarus
+co-simulation cannot start twice in one session. Each pass uses the damped trapezoidal rule
+(`xmu` 0.4) at the transient tolerance of 1 that ngspice keeps with XSPICE devices, and a 20 ns
+step limit.
+
+| measure | why |
+|---|---|
+| breakpoints every 100 ps through both strobe edges of each decision cycle of a trim | over one long time step the solver can settle the StrongARM in either state, and at a looser tolerance it did |
+| a pass that stops with a timestep too small runs once more with Gear | such stops come and go with small numerical changes; `passes_run_again` counts them |
+| the compiled logic copied into each run folder and named there | ngspice lowercases the path in `sim_args` |
+| a pause at 1.5 us that fails the deck unless the logic's `alive` node is high, and a stop as soon as Icarus cannot open its file | a pass never runs on without its logic |
+
+`drift` places its code and duty from two held codes instead of searching, and `codes` averages
+undithered settings over 4 cycles, dithered ones over 16. The design notes give the profile of a
+cycle and the settings that were tried.
+
+The `loop` bench (`benches/loop_bench.py`) runs `benches/loop.sp` on a copy of the netlist in
+which each gain booster's output is parted from its cascode's gate by a 0 V source, so that
+Tian's method measures each booster's own loop in both frozen phases (own row `booster_margin`,
+with the trim rows' mismatch samples).
 
 ## Results
 
