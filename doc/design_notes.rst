@@ -462,23 +462,26 @@ A looser charge tolerance
    10.505 us), so the default stays.
 
 Strobe breakpoints at trtol 1
-   With the breakpoints the twelve trims of the sign-off end on the same sign, code and duty as
-   in the run through ``.ci/run`` at commit d5d3935, with residuals equal to the third decimal.
-   The nominal trim at typical (``make trim``), which stopped at the tenth strobe (185.004 us),
-   and slow_cold -150 fF sample 2, which stopped at 153 us and at 77.006 us, now run through on
-   their first try. They add about 2% of time points.
+   In the run through ``.ci/run`` at commit c8335c6 the twelve trims ended on the same sign,
+   code and duty as in the run at commit d5d3935, with the same residuals to the third decimal
+   wherever both took the same integration. The nominal trim at typical (``make trim``), which
+   stopped at the tenth strobe (185.004 us), and slow_cold -150 fF sample 2, which stopped at
+   153 us and 77.006 us and needed Gear before (-0.062 fF), now run through on their first try
+   (-0.059 fF). The breakpoints add about 2% of time points.
 
 A stop at an ordinary clock edge, slow and cold
    slow_cold +200 fF sample 2 stops with a timestep too small at 72.000 us, the clock source's
    breakpoint at the start of an integrating cycle, with or without the strobe breakpoints and
    with the strobe gate's inputs reordered. The run spends about 110,000 iterations there while
-   its rejected time points grow by only about 220, and ngspice records no node that failed to
-   converge, so the step collapses without a Newton failure. A pause at 71.99 us, ``abstol``
-   1e-10 or an ideal 10 pF in place of the ``vref`` decoupling each take the run through, and
-   ``abstol`` 1e-11 or ``rshunt`` 1e12 do not, so the stop hangs on small numerical changes and
-   its cause is not found. The second try of such a pass now runs Gear, which has taken every
-   stopped pass through so far; the damped trapezoidal rule with ``xmu`` 0.3 stopped this one
-   again at 81.504 us.
+   its rejected time points grow by only about 220, and ngspice named ``vref`` once and no node
+   in the other runs, so the step collapses with few Newton failures. A pause at 71.99 us,
+   ``abstol`` 1e-10 or an ideal 10 pF in place of the ``vref`` decoupling each take the run
+   through, and ``abstol`` 1e-11 or ``rshunt`` 1e12 do not, so the stop hangs on small
+   numerical changes and
+   its cause is not found. The ``codes`` pair at c = 3 stops in the same way at 55.504 us,
+   4 ns after a falling clock edge, as it did at commit fc1fa03. The second try of such a pass
+   now runs Gear, which has taken every stopped pass through so far; the damped trapezoidal rule
+   with ``xmu`` 0.3 stopped the trim again at 81.504 us.
 
 Logic that never loaded
    ngspice lowercases the path in a d_cosim ``sim_args``, so in a checkout under a folder with
@@ -504,3 +507,12 @@ Shorter averages of undithered codes
    An undithered code puts the same charge into every cycle, so ``codes`` averages codes c and
    c + 1 at duty 0 over 4 cycles and only the dithered settings over 16: 279 us of transient for
    the four pairs in place of 375 us.
+
+CPU of the sign-off
+   The run through ``.ci/run`` at commit c8335c6 (8 jobs on 8 cores) took 374 CPU-minutes of
+   user and system time and 56 minutes of wall time, against 180 CPU-minutes aimed at. The
+   twelve trims took 280 of the 382 minutes that ngspice counted, 19.7 to 23.0 minutes each on
+   their first try. With every core busy an iteration took 3.5 to 4.1 ms, against 2.9 ms with the
+   machine otherwise idle, so the same run reads lower on a machine whose cores do not share.
+   ``make trim`` run alone at the same commit, in a clone under a folder with capitals, took
+   1002 s of ngspice CPU, 4.28 s a simulated microsecond against the 2 s aimed at.

@@ -213,7 +213,10 @@ name a part that is still on ``signoff/pending``.
        is not understood and runs through on its second try with Gear. ``drift`` and ``codes``
        simulate less time. The aim of 2 s of CPU a simulated microsecond is not met.
      - Every whole-circuit bench prints ngspice's counts and ``passes_run_again``; the README's
-       CPU table; own key ``whole_circuit_cost`` in ``signoff/pending``.
+       CPU table. In the run through ``.ci/run`` at commit c8335c6 eleven of the twelve trims ran
+       through on their first try and the whole run took 374 CPU-minutes; ``make trim`` run alone
+       took 4.28 s of CPU a simulated microsecond. Both aims stay open under the own keys
+       ``whole_circuit_cost`` and ``passes_run_again`` in ``signoff/pending``.
    * - F27
      - In a checkout under a folder with capitals ngspice lowercased the d_cosim path, the logic
        never loaded, and the trims ran on to their end or hung.

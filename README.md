@@ -155,7 +155,9 @@ step limit.
 
 `drift` places its code and duty from two held codes instead of searching, and `codes` averages
 undithered settings over 4 cycles, dithered ones over 16. The design notes give the profile of a
-cycle and the settings that were tried.
+cycle and the settings that were tried. A trim costs about 1400 Newton iterations a simulated
+microsecond: `make trim` run alone at commit c8335c6 took 1002 s of ngspice CPU, 4.28 s a
+simulated microsecond, against the 2 s that the plan aims at (listed in `signoff/pending`).
 
 The `loop` bench (`benches/loop_bench.py`) runs `benches/loop.sp` on a copy of the netlist in
 which each gain booster's output is parted from its cascode's gate by a 0 V source, so that
@@ -165,7 +167,7 @@ with the trim rows' mismatch samples).
 ## Results
 
 <!-- results begin -->
-From the last whole run, `signoff run signoff/semicap_trim.toml` in a fresh clone of commit d5d3935 through `.ci/run` with an empty HOME (signoff 1.6c), verdict SIGNOFF FAIL for `semicap_trim`. Each corner's column gives the value there, or its spread over mismatch samples and signals. Every bench simulates the extracted `cal_array` (`build/extracted/cal_array.spice`, from `make layout`) with the schematics of the other cells. The view column gives signoff's own label for that configuration, which is schematic. The noise row is an estimate from `.noise`. Rows that are not met are listed with their reasons in `signoff/pending`.
+From the last whole run, `signoff run signoff/semicap_trim.toml` in a fresh clone of commit c8335c6 through `.ci/run` with an empty HOME (signoff 1.6c), verdict SIGNOFF OPEN for `semicap_trim`. Each corner's column gives the value there, or its spread over mismatch samples and signals. Every bench simulates the extracted `cal_array` (`build/extracted/cal_array.spice`, from `make layout`) with the schematics of the other cells. The view column gives signoff's own label for that configuration, which is schematic. The noise row is an estimate from `.noise`. Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot | View | Status |
 |---|---|---|---|---|---|---|---|
@@ -179,11 +181,11 @@ From the last whole run, `signoff run signoff/semicap_trim.toml` in a fresh clon
 | Input-referred noise, 1 Hz to 10 kHz, estimated from .noise | at most 0.2 | fF | 0.06931 | 0.07137 | 0.07051 | schematic | met on the schematic |
 | Smallest coarse step, equivalent capacitance, with mismatch | at least 7.8 | fF | 9.007 to 9.319 | 9.836 to 10.14 | 8.071 to 8.388 | schematic | met on the schematic |
 | Largest coarse step, equivalent capacitance, with mismatch | at most 11 | fF | 9.456 to 9.852 | 10.33 to 10.76 | 8.572 to 8.889 | schematic | met on the schematic |
-| Fixed code pairs and duties against the computed charge, averaged over 16 cycles | at most 0.25 | fF | 0.0006362 |  |  | schematic | met on the schematic |
+| Fixed code pairs and duties against the computed charge, averaged over 16 cycles | at most 0.25 | fF | 0.0003792 |  |  | schematic | met on the schematic |
 | Residual offset after trim, averaged over 16 cycles, whole circuit with mismatch | at most 1.5 | fF | 0.03937 to 0.1358 | 0.002113 to 0.3328 | 0.1499 to 0.6268 | schematic | met on the schematic |
 | Scale factor for the 30 fF step after trim, whole circuit with mismatch | at least 10.2, at most 13.8 | mV/fF | 11.84 to 11.89 | 10.81 to 10.87 | 12.8 to 12.86 | schematic | met on the schematic |
-| Trimmed offset shift from 27 C to 85 C without re-trim | at most 2 | fF | 0.03046 |  |  | schematic | met on the schematic (stretch) |
-| Model residual offset against the transistors | at most 0.5 | fF | 0.1588 | 0.02528 | 0.5578 | schematic | missed on the schematic |
+| Trimmed offset shift from 27 C to 85 C without re-trim | at most 2 | fF | 0.03042 |  |  | schematic | met on the schematic (stretch) |
+| Model residual offset against the transistors | at most 0.5 | fF | 0.1588 | 0.02528 | 0.5577 | schematic | missed on the schematic |
 | Self-checking bench of the calibration logic around the model, failed checks | at most 0 |  | 0 |  |  | configured | met |
 | Outputs unknown after reset in Icarus | at most 0 |  | 0 |  |  | configured | met |
 | Routing violations of the calibration logic in the kit's OpenROAD flow | at most 0 |  | 0 |  |  | configured | met |
@@ -191,23 +193,22 @@ From the last whole run, `signoff run signoff/semicap_trim.toml` in a fresh clon
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | ns | 0.0973 |  |  | configured | met |
 | Smaller of the two signs' total equivalent capacitance at code 31, with mismatch | at least 254 | fF | 289.8 to 290.5 | 316.5 to 317.1 | 263.8 to 264.3 | schematic | met on the schematic |
 | Phase margin of the phase-1 unity-gain loop through S_u, sensor and ADC load | at least 45 | deg | 79.48 | 73.93 | 80.11 | schematic | met on the schematic |
+| Smallest phase margin of the two gain-boost loops, phases 1 and 2 frozen, with mismatch | at least 45 | deg | 47.4 to 47.43 | 47.67 to 48.03 | 48.79 to 49 | schematic | met on the schematic |
 | Largest on-resistance of S_o from 0.19 to 0.71 V | at most 10 | kohm |  | 3.613 |  | schematic | met on the schematic |
 | Largest on-resistance of S_u from 0.19 to 0.71 V | at most 5 | kohm |  | 4.259 |  | schematic | met on the schematic |
 <!-- results end -->
 
-That run ended SIGNOFF FAIL on one item of the faults check and nothing else: the planted replica
-fault aims at `model_agreement`, which already misses at fast_hot without it, so the check could
-not judge it. Every other fault was caught (the S_u fault, the logic fault, and the array's LVS
-fault in `cal_array`, which ended SIGNOFF PASS). The fault now stands in `signoff/pending`
-beside `model_agreement`, under the key that signoff's own message named. Neither the whole
-`.ci/run` nor the faults check alone was run again with that row, because the faults check runs
-the whole specification once more without faults and did not fit in the time left.
+That run ended SIGNOFF OPEN: `model_agreement` misses at fast_hot (0.558 fF against 0.5) and
+the planted replica fault, which aims at that row, cannot be judged while it does; both stand in
+`signoff/pending`. The S_u fault and the logic fault were caught, and `cal_array` ended SIGNOFF
+PASS with its LVS fault caught.
 
-All twelve trim runs gave figures. The two slow_cold runs of sample 2 stopped twice each and ran
-through on their third try with Gear (+200 fF: code 19, duty 13, 0.002 fF; -150 fF: code 14,
-duty 15, 0.062 fF). The others ended with residuals of 0.039 to 0.136 fF at typical, 0.216 and
-0.333 fF at slow_cold and 0.150 to 0.627 fF at fast_hot. The model's residuals beside them are
-in the datasheet. The
+All twelve trims ended on the same sign, code and duty as in the run at commit d5d3935, eleven of
+them on their first try: residuals of 0.039 to 0.136 fF at typical, 0.002 to 0.333 fF at
+slow_cold and 0.150 to 0.627 fF at fast_hot. slow_cold +200 fF sample 2 stopped at 72.000 us and
+ran through with Gear (code 19, duty 13, 0.002 fF), and the `codes` pair at c = 3 stopped at
+55.504 us and ran through with Gear; both stops are listed in `signoff/pending`. The model's
+residuals beside the trims are in the datasheet, from the run at commit d5d3935. The
 noise row is an estimate from two frozen-phase `.noise` runs (`benches/noise_estimate.py`); its
 parts at typical are 0.0017 fF from the OTA spectrum through the sample's transfer, 0.060 fF
 sampled at the end of phase 1 and 0.016 fF at the end of phase 2.
@@ -222,23 +223,23 @@ takes these times from the clock while it analyses, so with every core busy they
 process CPU time.
 
 <!-- cpu begin -->
-From the same run through `.ci/run` at commit d5d3935, 8 jobs on 8 cores, which shared the machine with a model run of 10 CPU-minutes in its first quarter hour and with the datasheet's curves (14 CPU-minutes) about an hour in. The whole `.ci/run` took 101 minutes of wall time and 504 CPU-minutes (user and system), against the 200 CPU-minutes aimed at, so it would not stay within 120 minutes on 2 cores. The two slow_cold trims of sample 2 count all three of their tries. The logic bench and the flow run no ngspice; the flow took 285 s of CPU on one core when run alone with signoff sim. A trim run alone at typical on the schematic array took 1119 s of CPU, 4.8 s a simulated microsecond against the 2 s aimed at (design notes, transient settings).
+From the same run through `.ci/run` at commit c8335c6, 8 jobs on 8 cores with nothing else running. The whole `.ci/run` took 56 minutes of wall time and 374 CPU-minutes (user and system of the whole process tree, from `/usr/bin/time -v`), against the 180 CPU-minutes aimed at, so it would not stay within 120 minutes on 2 cores. The trim of slow_cold +200 fF sample 2 counts both of its tries and the `codes` pair at c = 3 both of its own. The logic bench and the flow run no ngspice.
 
 | bench | runs | CPU a run (min) | CPU in all (min) |
 |---|---|---|---|
-| `codes` | 1 | 46.6 | 46.6 |
-| `drift` | 1 | 70.0 | 70.0 |
+| `codes` | 1 | 36.7 | 36.7 |
+| `drift` | 1 | 8.2 | 8.2 |
 | `flow` | 1 | no ngspice run | |
 | `logic` | 1 | no ngspice run | |
-| `loop` | 3 | 0.6 to 0.7 | 1.9 |
-| `model` | 3 | 9.5 to 11.0 | 30.7 |
-| `noise` | 3 | 0.6 to 0.7 | 2.0 |
-| `readout` | 3 | 2.8 to 3.3 | 9.1 |
-| `startup` | 3 | 0.8 to 0.9 | 2.6 |
-| `steps` | 30 | 0.4 to 0.8 | 16.1 |
+| `loop` | 9 | 0.5 to 0.6 | 4.5 |
+| `model` | 3 | 8.0 to 10.1 | 26.6 |
+| `noise` | 3 | 0.5 to 0.6 | 1.6 |
+| `readout` | 3 | 2.4 to 2.8 | 7.8 |
+| `startup` | 3 | 0.7 to 0.8 | 2.2 |
+| `steps` | 30 | 0.4 to 0.5 | 14.1 |
 | `switches` | 1 | 0.0 | 0.0 |
-| `trim` | 12 | 22.5 to 85.0 | 387.4 |
-| all ngspice runs | 60 | | 566.4 |
+| `trim` | 12 | 19.7 to 43.6 | 280.2 |
+| all ngspice runs | 66 | | 382.0 |
 <!-- cpu end -->
 
 ## Tools
