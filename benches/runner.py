@@ -105,11 +105,6 @@ def pwl(values, starts, delay_us=0):
     return "pwl(" + " ".join(points) + ")"
 
 
-def stimulus(code, sign, duties):
-    """Code, duty and signal sources of one pair, and its stop time in us."""
-    return setting_stimulus(pair_settings(code, duties), sign)
-
-
 def setting_stimulus(settings, sign):
     """Sources that put each (magnitude, duty, signal) setting on the array in turn, and the stop in us."""
     level = lambda bit: "{vdd}" if bit else "0"
@@ -235,14 +230,19 @@ def run_all(decks, parallel=PARALLEL):
     return [results[name] for name, _ in decks]
 
 
+def pass_failure(name, text, returncode):
+    """The error of a failed pass, naming a logic that did not load."""
+    if NOT_LOADED in text:
+        return BenchError(f"{name}: the logic did not load, see {name}.log")
+    return BenchError(f"{name}: ngspice exited with {returncode}, see {name}.log")
+
+
 def run_passes(decks, parallel=PARALLEL):
     """Logs of the passes in order; any pass that fails fails the bench."""
     logs = []
     for (name, _), (text, returncode) in zip(decks, run_all(decks, parallel)):
-        if NOT_LOADED in text:
-            raise BenchError(f"{name}: the logic did not load, see {name}.log")
-        if returncode != 0:
-            raise BenchError(f"{name}: ngspice exited with {returncode}, see {name}.log")
+        if returncode != 0 or NOT_LOADED in text:
+            raise pass_failure(name, text, returncode)
         logs.append(text)
     return logs
 
@@ -256,11 +256,9 @@ STOPPED = re.compile(r"^transient stopped at (\S+)\s*$", re.M)
 
 def stopped_at_us(name, text, returncode):
     """Stop time in us of a pass that stopped with a timestep too small; any other failure fails."""
-    if NOT_LOADED in text:
-        raise BenchError(f"{name}: the logic did not load, see {name}.log")
     found = STOPPED.search(text)
-    if not found:
-        raise BenchError(f"{name}: ngspice exited with {returncode}, see {name}.log")
+    if not found or NOT_LOADED in text:
+        raise pass_failure(name, text, returncode)
     return float(found.group(1)) * 1e6
 
 
@@ -284,7 +282,7 @@ def run_with_retry(decks, retry_decks, parallel=PARALLEL, run=None):
     for index, (text, returncode) in zip(again, run([retry_decks[index] for index in again], parallel)):
         name = retry_decks[index][0]
         if returncode != 0:
-            raise BenchError(f"{name}: ngspice exited with {returncode}, see {name}.log")
+            raise pass_failure(name, text, returncode)
         logs[index] = logs[index] + "\n" + text
     return logs, stops
 
@@ -324,11 +322,9 @@ def codes():
     for index, (code, sign, duties) in enumerate(PAIRS):
         # the mismatch that the pair's codes trim, so the output stays near zero
         mismatch = (1 - 2 * sign) * (code + 0.5) * UNIT_FF
-        lines, stop_us = stimulus(code, sign, duties)
         params = {"mismatch_ff": f"{mismatch:.4f}"}
-        variables = setting_variables(pair_settings(code, duties), stop_us)
-        first, again = with_retry(f"pair{index}", ROOT / "benches" / "codes_pair.sp", params, variables, lines,
-                                  header, netlist)
+        first, again = settings_with_retry(f"pair{index}", pair_settings(code, duties), sign, params, header,
+                                           netlist)
         decks.append(first)
         retries.append(again)
     logs, stops = run_with_retry(decks, retries)
@@ -421,12 +417,17 @@ def held_residual_ff(average_v, scale_mv_per_ff):
     return average_v * 1000 / scale_mv_per_ff
 
 
-def held_with_retry(name, sign, magnitude, duty, params, header, netlist):
-    """A pass that holds a sign, code and duty in fixed-code mode, then steps the signal, and its second try."""
-    settings = [(magnitude, duty, 0), (magnitude, duty, SIGNAL_FF)]
+def settings_with_retry(name, settings, sign, params, header, netlist):
+    """A pass of benches/codes_pair.sp that puts the settings on the array in turn, and its second try."""
     lines, stop_us = setting_stimulus(settings, sign)
     variables = setting_variables(settings, stop_us)
     return with_retry(name, ROOT / "benches" / "codes_pair.sp", params, variables, lines, header, netlist)
+
+
+def held_with_retry(name, sign, magnitude, duty, params, header, netlist):
+    """A pass that holds a sign, code and duty in fixed-code mode, then steps the signal, and its second try."""
+    settings = [(magnitude, duty, 0), (magnitude, duty, SIGNAL_FF)]
+    return settings_with_retry(name, settings, sign, params, header, netlist)
 
 
 def bracket(mismatch_ff, unit_ff=UNIT_FF):
@@ -459,11 +460,8 @@ def drift():
     # A part trimmed in production: two held codes read at the trim temperature place the code and
     # duty on the line between them, and these are loaded. The search itself is the trim bench's.
     sign, low, high = bracket(DRIFT_MISMATCH_FF)
-    settings = [(high, 0, 0), (low, 0, 0), (high, 0, SIGNAL_FF)]
-    lines, stop_us = setting_stimulus(settings, sign)
-    variables = setting_variables(settings, stop_us)
-    first, again = with_retry("bracket", ROOT / "benches" / "codes_pair.sp", params, variables, lines, header,
-                              netlist)
+    first, again = settings_with_retry("bracket", [(high, 0, 0), (low, 0, 0), (high, 0, SIGNAL_FF)], sign, params,
+                                       header, netlist)
     (bracket_log,), stops = run_with_retry([first], [again], parallel=1)
     average_high, average_low = require(parse_figures(bracket_log), ["average0_v", "average1_v"], "bracket")
     magnitude, duty = interpolated_code(low, high, average_low, average_high)

@@ -143,7 +143,7 @@ def decoded(table, t_us):
                          72: (15, 0, 30)}, 74),
 ])
 def test_stimulus_holds_each_setting(code, sign, duties, expected, stop):
-    lines, stop_us = runner.stimulus(code, sign, duties)
+    lines, stop_us = runner.setting_stimulus(runner.pair_settings(code, duties), sign)
     assert stop_us == stop
     table = sources(lines)
     assert sorted(table) == sorted([f"Vcode{bit}" for bit in range(6)] + [f"Vduty{bit}" for bit in range(4)] + ["Vsignal"])
@@ -153,7 +153,7 @@ def test_stimulus_holds_each_setting(code, sign, duties, expected, stop):
 
 
 def test_stimulus_of_the_single_duty_pair():
-    lines, _ = runner.stimulus(7, 0, (1, 8))
+    lines, _ = runner.setting_stimulus(runner.pair_settings(7, (1, 8)), 0)
     table = sources(lines)
     assert table["Vcode0"] == "pwl(0 {vdd} 46.1u {vdd} 46.11u 0 51.1u 0 51.11u {vdd})"
     assert table["Vcode3"] == "pwl(0 0 46.1u 0 46.11u {vdd} 51.1u {vdd} 51.11u 0)"
@@ -167,7 +167,7 @@ def test_stimulus_of_the_single_duty_pair():
 
 def test_signal_lags_the_code_by_one_cycle():
     # the code reaches the array one clock after its input changes, the signal at once
-    lines, _ = runner.stimulus(15, 1, (4, 8, 12))
+    lines, _ = runner.setting_stimulus(runner.pair_settings(15, (4, 8, 12)), 1)
     table = sources(lines)
     last_code_change = float(table["Vcode4"].split()[-2].rstrip("u"))
     signal_change = float(table["Vsignal"].split()[-2].rstrip("u"))
