@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 import cost
+import noise_estimate
 import runner
 from runner import BenchError
 
@@ -27,11 +28,19 @@ CODES = 32
 PARALLEL = 2
 
 # Design values that no block run here reads: the feedback ratio of the 200 and 50 fF capacitors,
-# which track over the cap corners, the integrating phase of the leakage and the noise terms.
+# which track over the cap corners, and the integrating phase of the leakage.
 FEEDBACK_RATIO = 5.0
 LEAKAGE_TIME_NS = 500.0
-OTA_NOISE_FACTOR = 1.5
-FLICKER_NOISE_FF = 0.02
+
+# window block run timeline in cycles: code c + 1 up to cycle 9, code c up to the reset cycle 15,
+# transfers 16 to 31 and the decision cycle 32; a select line moves 30 ns into phase 1
+WINDOW_CODE_CYCLE = 9
+WINDOW_RESET_CYCLE = 15
+WINDOW_DECISION_CYCLE = 32
+SELECT_DELAY_US = 0.03
+# duty of the window run that measures the move at the model's first code, so that both codes
+# of the pair carry transfers
+MOVE_DUTY = 8
 
 # Spreads of a part for the histogram, from the plan's targets and the kit's cap_cmim matching
 # (1% over the square root of the area in um2, unit 2.39 um square).
@@ -126,8 +135,28 @@ def agreement_error(pairs):
     return max(abs(model - transistor) for model, transistor in pairs)
 
 
-def parameters_from_runs(steps_figures, readout_figures, comparator_figures, parasitics, vref_v, temperature_c):
-    """Model parameters from the three block runs' figures and the array's extracted parasitics."""
+def window_decay(steps_mv):
+    """Share of the held output kept from one window cycle to the next, and the charge each cycle adds
+    in mV, by a straight-line fit of each output after a transfer on the one before it.
+
+    The first transfer after the reset cycle is left out, since it starts from the reset.
+    """
+    steps = np.asarray(steps_mv, dtype=float)
+    if steps.shape != (readout.WINDOW_CYCLES,):
+        raise BenchError(f"{steps.size} window outputs read, not {readout.WINDOW_CYCLES}")
+    before, after = steps[1:-1], steps[2:]
+    if np.ptp(before) <= 0:
+        raise BenchError("the window output did not move, so its decay cannot be read")
+    kept, added = np.polyfit(before, after, 1)
+    if not 0.5 < kept < 1.05:
+        raise BenchError(f"the window keeps {kept:.4g} of its output a cycle, not a plausible reading")
+    return float(kept), float(added)
+
+
+def parameters_from_runs(steps_figures, readout_figures, comparator_figures, noise, parasitics, vref_v,
+                         temperature_c):
+    """Model parameters from the block runs' figures, the noise bench's estimate and the array's extracted
+    parasitics."""
     ceq_p = runner.require(steps_figures, [f"ceq_p{code}_ff" for code in range(CODES)], "steps")
     ceq_n = runner.require(steps_figures, [f"ceq_n{code}_ff" for code in range(CODES)], "steps")
     steps_p, misfit_p = group_steps(ceq_p)
@@ -136,9 +165,11 @@ def parameters_from_runs(steps_figures, readout_figures, comparator_figures, par
 
     names = ["ota_offset_mv", "readout_charge_mv", "scale_factor_mv_per_ff", "ota_gain", "movement_readout_mv",
              "movement_window_mv", "window_output_mv", "held_drift_mv_per_us", "code8_output_mv",
-             "movement_code8_mv", "code7_output_mv"]
-    vos, charge_mv, scale, gain, move_readout, move_window, window_mv, drift, code8_mv, move_code8, code7_mv = \
-        runner.require(readout_figures, names, "readout")
+             "movement_code8_mv", "code7_output_mv", "code8_p_output_mv", "code7_p_output_mv"]
+    vos, charge_mv, scale, gain, move_readout, move_window, window_mv, drift, code8_mv, move_code8, code7_mv, \
+        code8_p_mv, code7_p_mv = runner.require(readout_figures, names, "readout")
+    window_steps = runner.require(readout_figures, [f"window_step{cycle}_mv" for cycle in range(readout.WINDOW_CYCLES)],
+                                  "readout")
     (comparator_offset,) = runner.require(comparator_figures, ["comparator_offset_mv"], "comparator")
     if not scale > 0:
         raise BenchError(f"scale factor {scale} is not positive")
@@ -151,13 +182,16 @@ def parameters_from_runs(steps_figures, readout_figures, comparator_figures, par
     if not movement_per_ff > 0:
         raise BenchError(f"the common mode moved by {move_code8 - move_readout} mV from code 0 to code 8")
     unit_ff = (sum(steps_p[:3]) + sum(steps_n[:3])) / 14
+    summing_node_ff = vref_v * 1000 / movement_per_ff
+    noise_factor, flicker_ff = noise_parameters(noise, summing_node_ff, temperature_c, vref_v)
     values = {
         "vref_v": vref_v,
         "temperature_c": temperature_c,
         "scale_mv_per_ff": scale,
         "feedback_ratio": FEEDBACK_RATIO,
-        "summing_node_ff": vref_v * 1000 / movement_per_ff,
+        "summing_node_ff": summing_node_ff,
         "ota_gain": gain,
+        "window_loss": 0.0,
         "steps_p_ff": steps_p,
         "steps_n_ff": steps_n,
         "bottom_p_ff": bottom_p,
@@ -174,14 +208,22 @@ def parameters_from_runs(steps_figures, readout_figures, comparator_figures, par
         "movement_readout_mv": move_readout,
         "movement_window_mv": move_window,
         "movement_per_ff_mv": movement_per_ff,
+        **{name: [0.0] * CODES for name in model_parameters.CODE_LISTS},
         "ota_offset_mv": vos,
         "ota_offset_sigma_mv": OTA_OFFSET_SIGMA_MV,
         "comparator_offset_mv": comparator_offset,
         "comparator_offset_sigma_mv": COMPARATOR_OFFSET_SIGMA_MV,
-        "ota_noise_factor": OTA_NOISE_FACTOR,
-        "flicker_noise_ff": FLICKER_NOISE_FF,
+        "ota_noise_factor": noise_factor,
+        "flicker_noise_ff": flicker_ff,
     }
     values = model_parameters.from_mapping(values, "block runs")
+
+    # The window's output after each transfer falls short of a straight line by much more than
+    # finite gain explains (2.8% a cycle at typical against 0.25%), so the rest is the window's own
+    # loss, read from the curve.
+    kept, _ = window_decay(window_steps)
+    finite_gain = values.summing_node_ff / (values.ota_gain * values.window_feedback_ff)
+    values = values.replace(window_loss=1 / kept - 1 - finite_gain)
 
     # The held output drifts only by leakage in the decision cycle. What the readout at code 0
     # carries beyond leakage and the summing nodes' move is S_u's injection; what the window
@@ -195,29 +237,53 @@ def parameters_from_runs(steps_figures, readout_figures, comparator_figures, par
     so_injection = (window_mv - part.window_output_mv([part.cycle_residual_ff(0, 0)] * cycles)) / per_cycle_mv
     values = values.replace(so_injection_ff=so_injection)
 
-    # Codes 8 and 7 read in the circuit against the held-node steps. The group steps take what the
-    # two codes read, code 8 for each group of 8 and a third of code 7 for each small group, on
-    # both sides alike since only side n is read.
-    def error(code, output_mv, signal_ff, values):
+    # Codes 8 and 7 read in the circuit against the held-node steps, on each side. Each side's group
+    # steps take what its two codes read, code 8 for each group of 8 and a third of code 7 for each
+    # small group. Units on side n take charge off, so a reading below the model means larger
+    # steps there, and above it larger steps on side p.
+    def error(sign, code, output_mv, signal_ff, values):
         part = readout.Part(values, 0)
-        return (output_mv - vos) / scale - part.cycle_residual_ff(0, readout.select_word(code), mode="readout") \
-            - signal_ff
+        model = part.cycle_residual_ff(*readout.selects(sign, code), mode="readout")
+        return (output_mv - vos) / scale - model - signal_ff
 
-    code8_error = error(8, code8_mv, CODE8_SIGNAL_FF, values)
-    code7_error = error(7, code7_mv, CODE7_SIGNAL_FF, values)
-    extra = [-code7_error / 3] * 3 + [-code8_error] * 3
-    values = values.replace(steps_p_ff=[step + more for step, more in zip(values.steps_p_ff, extra)],
-                            steps_n_ff=[step + more for step, more in zip(values.steps_n_ff, extra)])
-    checks = {"steps_misfit_p_ff": misfit_p, "steps_misfit_n_ff": misfit_n, "code8_error_ff": code8_error,
-              "code7_error_ff": code7_error,
-              "code8_error_after_ff": error(8, code8_mv, CODE8_SIGNAL_FF, values),
-              "code7_error_after_ff": error(7, code7_mv, CODE7_SIGNAL_FF, values)}
+    readings = {"n": (0, code8_mv, code7_mv, 1), "p": (1, code8_p_mv, code7_p_mv, -1)}
+    first = {side: (error(sign, 8, eight, direction * CODE8_SIGNAL_FF, values),
+                    error(sign, 7, seven, direction * CODE7_SIGNAL_FF, values))
+             for side, (sign, eight, seven, direction) in readings.items()}
+    changes = {}
+    for side, (sign, _, _, direction) in readings.items():
+        code8_error, code7_error = first[side]
+        extra = [-direction * code7_error / 3] * 3 + [-direction * code8_error] * 3
+        changes[f"steps_{side}_ff"] = [step + more for step, more in zip(getattr(values, f"steps_{side}_ff"), extra)]
+    values = values.replace(**changes)
+    checks = {"steps_misfit_p_ff": misfit_p, "steps_misfit_n_ff": misfit_n, "window_kept": kept}
+    for side, (sign, eight, seven, direction) in readings.items():
+        suffix = "" if side == "n" else "_p"
+        checks[f"code8{suffix}_error_ff"], checks[f"code7{suffix}_error_ff"] = first[side]
+        checks[f"code8{suffix}_error_after_ff"] = error(sign, 8, eight, direction * CODE8_SIGNAL_FF, values)
+        checks[f"code7{suffix}_error_after_ff"] = error(sign, 7, seven, direction * CODE7_SIGNAL_FF, values)
     return values, checks
 
 
+def noise_parameters(estimate, summing_node_ff, temperature_c, vref_v):
+    """(OTA noise factor, flicker noise in fF) from the noise bench's estimate.
+
+    The band figure after correlated double sampling is the slow noise of one reading. The two
+    folded samples are a FOLD_SHARE of the wideband noise of one cycle, which the model draws as a
+    multiple of the summing nodes' kT/C.
+    """
+    band, phase1, phase2 = (estimate[name] for name in ("cds_band_ff", "phase1_sampled_ff", "phase2_sampled_ff"))
+    if min(band, phase1, phase2) < 0 or not phase1 + phase2 > 0:
+        raise BenchError(f"noise estimate without a wideband part: {estimate}")
+    per_cycle_ff = math.sqrt((phase1 ** 2 + phase2 ** 2) / noise_estimate.FOLD_SHARE)
+    kelvin = temperature_c + 273.15
+    kt_c_ff = math.sqrt(2 * readout.BOLTZMANN * kelvin * summing_node_ff * 1e-15) / vref_v * 1e15
+    return per_cycle_ff / kt_c_ff, band
+
+
 def header_comment(corner):
-    return (f"# Generated by benches/model_bench.py from block runs at {corner}; the sigmas, feedback ratio,\n"
-            "# leakage time and noise factors are design values\n")
+    return (f"# Generated by benches/model_bench.py from block runs at {corner}; the sigmas, feedback ratio\n"
+            "# and leakage time are design values\n")
 
 
 def block_decks(header, netlist, work):
@@ -225,22 +291,138 @@ def block_decks(header, netlist, work):
     control = (ROOT / "benches" / "model_steps.sp").read_text().splitlines()
     body = work / "model_steps_body.sp"
     body.write_text("\n".join([control[0], *steps_circuit, *control[1:]]) + "\n")
-    # the short comparator run first, so that the two longer ones share the remaining time
+    # the short runs first, so that the two longer ones share the remaining time
     decks = [runner.with_retry("block_comparator", ROOT / "benches" / "model_comparator.sp", {}, {}, [], header,
+                               netlist),
+             runner.with_retry("block_noise", ROOT / "benches" / "noise.sp", {"mismatch_ff": 0}, {}, [], header,
                                netlist),
              runner.with_retry("block_steps", body, {}, {}, [], header, netlist),
              runner.with_retry("block_readout", ROOT / "benches" / "model_readout.sp", {}, {}, [], header, netlist)]
     return [first for first, _ in decks], [again for _, again in decks]
 
 
-def held_decks(results, header, netlist):
-    decks, retries = [], []
-    for mismatch, result in zip(MISMATCHES_FF, results):
-        first, again = runner.held_with_retry(f"held_{label(mismatch)}", result.code_sign, result.magnitude,
-                                              result.duty, {"mismatch_ff": mismatch}, header, netlist)
-        decks.append(first)
-        retries.append(again)
-    return decks, retries
+def window_levels(magnitude, duty):
+    """Code of each cycle 0 to 32 of benches/model_window.sp."""
+    upper = min(magnitude + 1, readout.LAST_CODE)
+    dither = readout.dither_levels(magnitude, duty)
+    before = [upper] * WINDOW_CODE_CYCLE + [magnitude] * (WINDOW_RESET_CYCLE + 1 - WINDOW_CODE_CYCLE)
+    return before + dither + [dither[-1]] * (WINDOW_DECISION_CYCLE + 1 - WINDOW_RESET_CYCLE - 1 - len(dither))
+
+
+def select_sources(sign, magnitude, duty):
+    """Sources select_p0 to select_n5 of benches/model_window.sp for a sign, code and duty."""
+    levels = window_levels(magnitude, duty)
+    lines = []
+    for side_index, side in enumerate("pn"):
+        for bit in range(6):
+            values = [readout.selects(sign, level)[side_index] >> bit & 1 for level in levels]
+            if len(set(values)) == 1:
+                lines.append(f"Vselect_{side}{bit} select_{side}{bit} 0 {'{vdd}' if values[0] else 0}")
+                continue
+            points = ["0 {vdd}" if values[0] else "0 0"]
+            for cycle in range(1, len(values)):
+                if values[cycle] != values[cycle - 1]:
+                    t = cycle + SELECT_DELAY_US
+                    old, new = ("{vdd}" if value else "0" for value in (values[cycle - 1], values[cycle]))
+                    points.append(f"{t:g}u {old} {t + 0.002:g}u {new}")
+            lines.append(f"Vselect_{side}{bit} select_{side}{bit} 0 pwl(" + " ".join(points) + ")")
+    return lines
+
+
+def window_with_retry(name, sign, magnitude, duty, mismatch_ff, header, netlist):
+    return runner.with_retry(name, ROOT / "benches" / "model_window.sp", {"mismatch_ff": mismatch_ff},
+                             {"duty": duty}, select_sources(sign, magnitude, duty), header, netlist)
+
+
+WINDOW_FIGURES = ("readout_next_mv", "readout_code_mv", "movement_next_mv", "movement_code_mv",
+                  "movement_window_next_mv", "movement_window_code_mv", "mass_step_mv", "window_output_mv",
+                  "held_drift_mv_per_us", "output_common_mv", "window_decision")
+
+
+def window_figures(text, name):
+    return dict(zip(WINDOW_FIGURES, runner.require(runner.parse_figures(text), WINDOW_FIGURES, name)))
+
+
+def line_mv(values, sign, level, mode):
+    """The straight-line move of a code, without its side's departure."""
+    part = readout.Part(values.replace(**{name: (0.0,) * readout.CODES for name in model_parameters.CODE_LISTS}), 0)
+    return part.movement_mv(*readout.selects(sign, level), mode)
+
+
+def departures(driven_ff, points):
+    """Departure of each code from the line, linear in the selected capacitance through (code, departure)
+    points and code 0, and on past the outermost points along the nearest segment."""
+    known = sorted({0: 0.0, **dict(points)}.items())
+    if len(known) < 2:
+        raise BenchError("no move measured beyond code 0")
+    x = np.array([driven_ff[code] for code, _ in known])
+    y = np.array([value for _, value in known])
+    if np.any(np.diff(x) <= 0):
+        raise BenchError(f"codes {[code for code, _ in known]} do not select more capacitance in turn")
+    table = []
+    for code in range(readout.CODES):
+        at = driven_ff[code]
+        index = int(np.clip(np.searchsorted(x, at) - 1, 0, len(x) - 2))
+        share = (at - x[index]) / (x[index + 1] - x[index])
+        table.append(float(y[index] + share * (y[index + 1] - y[index])))
+    table[0] = 0.0
+    return table
+
+
+def with_moves(values, measured):
+    """Parameters with each side's departure from the line, from moves measured at (sign, level, mode).
+
+    measured maps (sign, level, mode) to the move in mV; side n's code 8 in readout comes from the
+    readout block run and lies on the line by its making.
+    """
+    changes = {}
+    for sign, side in ((1, "p"), (0, "n")):
+        steps = values.steps_p_ff if sign else values.steps_n_ff
+        driven = [readout.selected(readout.select_word(code), steps) for code in range(readout.CODES)]
+        for mode in ("readout", "window"):
+            points = [(level, move - line_mv(values, sign, level, mode))
+                      for (side_sign, level, side_mode), move in measured.items()
+                      if side_sign == sign and side_mode == mode and level != 0]
+            name = f"{mode}_move_{side}_mv"
+            changes[name] = departures(driven, points) if points else [0.0] * readout.CODES
+    return values.replace(**changes)
+
+
+def measured_moves(sign, magnitude, duty, figures):
+    """Moves of a window block run by (sign, level, mode)."""
+    moves = {(sign, magnitude, "readout"): figures["movement_code_mv"],
+             (sign, magnitude, "window"): figures["movement_window_code_mv"]}
+    if magnitude < readout.LAST_CODE:
+        moves[(sign, magnitude + 1, "readout")] = figures["movement_next_mv"]
+        if duty:
+            moves[(sign, magnitude + 1, "window")] = figures["movement_window_next_mv"]
+    return moves
+
+
+def model_window_mv(part, sign, magnitude, duty):
+    levels = readout.dither_levels(magnitude, duty)
+    return part.window_output_mv([part.cycle_residual_ff(*readout.selects(sign, level)) for level in levels])
+
+
+def window_difference_ff(values, transistor_mv, model_mv):
+    """Window outputs' distance as charge per cycle of the window, in fF."""
+    return (transistor_mv - model_mv) * values.window_feedback_ff / (readout.WINDOW_CYCLES * values.vref_v * 1000)
+
+
+def held_with_retry(name, sign, magnitude, duty, mismatch_ff, header, netlist):
+    settings = [(magnitude, duty, 0), (magnitude, duty, runner.SIGNAL_FF)]
+    lines, stop_us = runner.setting_stimulus(settings, sign)
+    return runner.with_retry(name, ROOT / "benches" / "model_held.sp", {"mismatch_ff": mismatch_ff},
+                             runner.setting_variables(settings, stop_us), lines, header, netlist)
+
+
+def model_held_move_mv(part, sign, magnitude, duty):
+    levels = readout.dither_levels(magnitude, duty)
+    return float(np.mean([part.movement_mv(*readout.selects(sign, level), "readout") for level in levels]))
+
+
+def searched(values):
+    return [search.search(readout.Part(values, mismatch)) for mismatch in MISMATCHES_FF]
 
 
 def bench():
@@ -253,34 +435,89 @@ def bench():
     # block runs
     decks, retries = block_decks(header, netlist, work)
     logs, stops = runner.run_with_retry(decks, retries, parallel=PARALLEL)
+    # The noise deck's .noise runs print no rusage block of a transient, so its cost is not counted.
     blocks = []
-    for text in logs:
-        blocks += cost.parse(text)
-    comparator_figures, steps_figures, readout_figures = (runner.parse_figures(text) for text in logs)
+    for (name, _), text in zip(decks, logs):
+        if name != "block_noise":
+            blocks += cost.parse(text)
+    comparator_figures, _, steps_figures, readout_figures = (runner.parse_figures(text) for text in logs)
+    noise = noise_estimate.estimate(noise_estimate.read_spectra(work / "noise_phase1.txt"),
+                                    noise_estimate.read_spectra(work / "noise_phase2.txt"),
+                                    noise_estimate.read_scale(work / "noise_scale.txt"))
     parasitics = array_parasitics(expanded(netlist))
-    parameters, checks = parameters_from_runs(steps_figures, readout_figures, comparator_figures, parasitics,
-                                              vref_v, temperature_c)
+    first, checks = parameters_from_runs(steps_figures, readout_figures, comparator_figures, noise, parasitics,
+                                         vref_v, temperature_c)
+
+    # The line through codes 0 and 8 misses the move at the codes that trim, so a window run at
+    # each code of the first search measures it there on its own side.
+    first_results = searched(first)
+    decks, retries = [], []
+    for mismatch, result in zip(MISMATCHES_FF, first_results):
+        deck, again = window_with_retry(f"moves_{label(mismatch)}", result.code_sign, result.magnitude, MOVE_DUTY,
+                                        mismatch, header, netlist)
+        decks.append(deck)
+        retries.append(again)
+    move_logs, move_stops = runner.run_with_retry(decks, retries, parallel=PARALLEL)
+    stops.update(move_stops)
+    measured = {(1, 8, "readout"): runner.require(readout_figures, ["movement_code8_p_mv"], "readout")[0]}
+    move_windows = {}
+    for mismatch, result, text in zip(MISMATCHES_FF, first_results, move_logs):
+        figures = window_figures(text, f"moves_{label(mismatch)}")
+        measured.update(measured_moves(result.code_sign, result.magnitude, MOVE_DUTY, figures))
+        move_windows[(result.code_sign, result.magnitude, MOVE_DUTY)] = figures
+        blocks += cost.parse(text)
+    parameters = with_moves(first, measured)
     path = work / PARAMETER_FILE
     path.write_text(header_comment(corner) + model_parameters.dump(parameters))
     parameters = model_parameters.load(path)
 
     # the model's search
-    results = [search.search(readout.Part(parameters, mismatch)) for mismatch in MISMATCHES_FF]
+    results = searched(parameters)
 
-    # the codes found, held on transistors
-    decks, retries = held_decks(results, header, netlist)
-    held_logs, held_stops = runner.run_with_retry(decks, retries, parallel=PARALLEL)
-    stops.update(held_stops)
-    pairs = []
-    for mismatch, result, text in zip(MISMATCHES_FF, results, held_logs):
+    # the codes found, held on transistors, and a window at each on transistors where the move
+    # run did not already hold that code and duty
+    decks, retries, names = [], [], []
+    for mismatch, result in zip(MISMATCHES_FF, results):
+        setting = (result.code_sign, result.magnitude, result.duty)
+        if setting not in move_windows:
+            deck, again = window_with_retry(f"window_{label(mismatch)}", *setting, mismatch, header, netlist)
+            decks.append(deck)
+            retries.append(again)
+    for mismatch, result in zip(MISMATCHES_FF, results):
+        deck, again = held_with_retry(f"held_{label(mismatch)}", result.code_sign, result.magnitude, result.duty,
+                                      mismatch, header, netlist)
+        decks.append(deck)
+        retries.append(again)
+    final_logs, final_stops = runner.run_with_retry(decks, retries, parallel=PARALLEL)
+    stops.update(final_stops)
+    logs_by_name = {name: text for (name, _), text in zip(decks, final_logs)}
+    for text in final_logs:
+        blocks += cost.parse(text)
+
+    readout_pairs, window_pairs = [], []
+    for mismatch, result in zip(MISMATCHES_FF, results):
+        name = label(mismatch)
+        setting = (result.code_sign, result.magnitude, result.duty)
+        part = readout.Part(parameters, mismatch)
+
+        # readout held on the whole circuit
         # The held run's own scale factor compares a 16-cycle average with 4 cycles after the step,
         # which the dither upsets at any duty but 0, so the block run's scale factor converts.
-        average, scale = runner.require(runner.parse_figures(text), ["average0_v", "scale_factor_mv_per_ff"],
-                                        f"held_{label(mismatch)}")
+        held = logs_by_name[f"held_{name}"]
+        average, scale, held_move = runner.require(runner.parse_figures(held),
+                                                   ["average0_v", "scale_factor_mv_per_ff", "movement0_mv"],
+                                                   f"held_{name}")
         transistor = runner.held_residual_ff(average, parameters.scale_mv_per_ff)
-        pairs.append((result.residual_ff, transistor))
-        blocks += cost.parse(text)
-        name = label(mismatch)
+        readout_pairs.append((result.residual_ff, transistor))
+
+        # window at the final code and duty
+        if setting in move_windows:
+            window = move_windows[setting]
+        else:
+            window = window_figures(logs_by_name[f"window_{name}"], f"window_{name}")
+        model_mv = model_window_mv(part, *setting)
+        window_pairs.append((0.0, window_difference_ff(parameters, window["window_output_mv"], model_mv)))
+
         print(f"code_sign_{name} = {result.code_sign}")
         print(f"code_magnitude_{name} = {result.magnitude}")
         print(f"duty_{name} = {result.duty}")
@@ -288,19 +525,36 @@ def bench():
         print(f"model_residual_{name}_ff = {result.residual_ff:.5g}")
         print(f"transistor_residual_{name}_ff = {transistor:.5g}")
         print(f"held_scale_factor_{name}_mv_per_ff = {scale:.5g}")
+        print(f"held_movement_{name}_mv = {held_move:.5g}")
+        print(f"model_movement_{name}_mv = {model_held_move_mv(part, *setting):.5g}")
+        print(f"window_output_{name}_mv = {window['window_output_mv']:.5g}")
+        print(f"model_window_output_{name}_mv = {model_mv:.5g}")
+        print(f"window_difference_{name}_ff = {window_pairs[-1][1]:.5g}")
+        print(f"window_decision_{name} = {window['window_decision']:.0f}")
+        print(f"model_window_decision_{name} = {part.window_decision([part.cycle_residual_ff(*readout.selects(result.code_sign, level)) for level in readout.dither_levels(result.magnitude, result.duty)])}")
+        print(f"window_mass_step_{name}_mv = {window['mass_step_mv']:.6g}")
+        print(f"window_output_common_{name}_mv = {window['output_common_mv']:.5g}")
 
     for name in ("scale_mv_per_ff", "ota_gain", "ota_offset_mv", "comparator_offset_mv", "su_injection_ff",
                  "so_injection_ff", "leakage_pa", "movement_readout_mv", "movement_window_mv", "movement_per_ff_mv",
-                 "sense_asymmetry_ff"):
+                 "sense_asymmetry_ff", "ota_noise_factor", "flicker_noise_ff"):
         print(f"parameter_{name} = {getattr(parameters, name):.5g}")
     for side in ("p", "n"):
         for group, step in enumerate(getattr(parameters, f"steps_{side}_ff")):
             print(f"parameter_step_{side}{group}_ff = {step:.5g}")
         for group, bottom in enumerate(getattr(parameters, f"bottom_{side}_ff")):
             print(f"parameter_bottom_{side}{group}_ff = {bottom:.5g}")
+    for (sign, level, mode), move in sorted(measured.items()):
+        side = "p" if sign else "n"
+        print(f"{mode}_move_{side}{level}_mv = {move:.5g}")
+        print(f"line_{mode}_move_{side}{level}_mv = {line_mv(first, sign, level, mode):.5g}")
     for name, value in checks.items():
         print(f"{name} = {value:.4g}")
-    print(f"residual_error_ff = {agreement_error(pairs):.5g}")
+    readout_error = agreement_error(readout_pairs)
+    window_error = agreement_error(window_pairs)
+    print(f"readout_error_ff = {readout_error:.5g}")
+    print(f"window_error_ff = {window_error:.5g}")
+    print(f"residual_error_ff = {max(readout_error, window_error):.5g}")
     runner.print_stops(stops)
     print(cost.report(cost.totals(blocks)))
 
@@ -308,7 +562,8 @@ def bench():
 def main():
     try:
         bench()
-    except (BenchError, cost.CostError, model_parameters.ParameterError, KeyError, OSError, ValueError) as error:
+    except (BenchError, cost.CostError, noise_estimate.EstimateError, model_parameters.ParameterError, KeyError,
+            OSError, ValueError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -8,6 +8,7 @@ from pathlib import Path
 
 NOMINAL = Path(__file__).resolve().parent / "nominal.toml"
 GROUPS = 6
+CODES = 32
 
 
 class ParameterError(ValueError):
@@ -22,6 +23,7 @@ class Parameters:
     feedback_ratio: float
     summing_node_ff: float
     ota_gain: float
+    window_loss: float
     steps_p_ff: tuple
     steps_n_ff: tuple
     bottom_p_ff: tuple
@@ -38,6 +40,10 @@ class Parameters:
     movement_readout_mv: float
     movement_window_mv: float
     movement_per_ff_mv: float
+    readout_move_p_mv: tuple
+    readout_move_n_mv: tuple
+    window_move_p_mv: tuple
+    window_move_n_mv: tuple
     ota_offset_mv: float
     ota_offset_sigma_mv: float
     comparator_offset_mv: float
@@ -63,6 +69,7 @@ class Parameters:
 
 
 GROUP_LISTS = ("steps_p_ff", "steps_n_ff", "bottom_p_ff", "bottom_n_ff")
+CODE_LISTS = ("readout_move_p_mv", "readout_move_n_mv", "window_move_p_mv", "window_move_n_mv")
 POSITIVE = ("vref_v", "scale_mv_per_ff", "feedback_ratio", "summing_node_ff", "ota_gain", "leakage_time_ns")
 SIGMAS = ("unit_sigma_ff", "su_injection_sigma_ff", "so_injection_sigma_ff", "leakage_sigma_pa",
           "ota_offset_sigma_mv", "comparator_offset_sigma_mv", "ota_noise_factor", "flicker_noise_ff")
@@ -90,12 +97,20 @@ def from_mapping(data, where):
                 raise ParameterError(f"{where}: {field.name} holds a step that is not positive")
             if any(step < 0 for step in value):
                 raise ParameterError(f"{where}: {field.name} holds a negative capacitance")
+        elif field.name in CODE_LISTS:
+            if not isinstance(value, (list, tuple)) or len(value) != CODES:
+                raise ParameterError(f"{where}: {field.name} must hold {CODES} numbers")
+            value = tuple(number(move, field.name, where) for move in value)
+            if value[0] != 0:
+                raise ParameterError(f"{where}: {field.name} departs from the line at code 0")
         else:
             value = number(value, field.name, where)
         values[field.name] = value
     for name in POSITIVE:
         if values[name] <= 0:
             raise ParameterError(f"{where}: {name} must be positive, not {values[name]}")
+    if not values["window_loss"] > -0.5:
+        raise ParameterError(f"{where}: window_loss {values['window_loss']} would grow the window output")
     for name in SIGMAS:
         if values[name] < 0:
             raise ParameterError(f"{where}: {name} must not be negative, not {values[name]}")

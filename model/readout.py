@@ -9,6 +9,7 @@ UNITS = (1, 2, 4, 8, 8, 8)
 ALL_GROUPS = 0b111111
 WINDOW_CYCLES = 16
 LAST_CODE = 31
+CODES = LAST_CODE + 1
 
 
 def select_word(level):
@@ -28,6 +29,14 @@ def selects(sign, level):
 def dither_levels(magnitude, duty):
     """Level of each count 0 to 15: code c + 1 while the count is below the duty, never above code 31."""
     return [magnitude + 1 if count < duty and magnitude != LAST_CODE else magnitude for count in range(WINDOW_CYCLES)]
+
+
+def level_of(word):
+    """Code of a select word, the inverse of select_word."""
+    eights = word >> 3
+    if not 0 <= word <= ALL_GROUPS or eights not in (0, 1, 3, 7):
+        raise ValueError(f"select word {word:#b} is no code")
+    return (word & 7) + 8 * (0, 1, None, 2, None, None, None, 3)[eights]
 
 
 def selected(word, steps):
@@ -70,11 +79,16 @@ class Part:
         return self.leakage_pa * self.parameters.leakage_time_ns * 1e-6 / self.parameters.vref_v
 
     def movement_mv(self, sel_p, sel_n, mode):
-        """Common-mode move of the summing nodes over phase 2: more selected array steps them further up."""
+        """Common-mode move of the summing nodes over phase 2: more selected array steps them further up.
+
+        A straight line in the selected capacitance, and each side's own departure from it at the code.
+        """
         p = self.parameters
         start = p.movement_window_mv if mode == "window" else p.movement_readout_mv
         driven = selected(sel_p, self.steps_p_ff) + selected(sel_n, self.steps_n_ff)
-        return start + p.movement_per_ff_mv * driven / 2
+        departure_p = p.window_move_p_mv if mode == "window" else p.readout_move_p_mv
+        departure_n = p.window_move_n_mv if mode == "window" else p.readout_move_n_mv
+        return start + p.movement_per_ff_mv * driven / 2 + departure_p[level_of(sel_p)] + departure_n[level_of(sel_n)]
 
     def node_asymmetry_ff(self, sel_p, sel_n):
         """Capacitance to ground of summing node p less node n: own wiring and the idle groups' bottom plates."""
@@ -112,11 +126,16 @@ class Part:
         return residual
 
     # window and readout
+    def window_droop(self):
+        """Factor by which the held window output falls in each cycle: finite gain and the window's own loss."""
+        p = self.parameters
+        return 1 + p.summing_node_ff / (p.ota_gain * p.window_feedback_ff) + p.window_loss
+
     def window_output_mv(self, residuals_ff):
-        """Held output after the window's transfers, each one cut by finite gain in the cycles after it."""
+        """Held output after the window's transfers, each one cut by the droop of the cycles after it."""
         p = self.parameters
         residuals = np.asarray(residuals_ff, dtype=float)
-        droop = 1 + p.summing_node_ff / (p.ota_gain * p.window_feedback_ff)
+        droop = self.window_droop()
         weights = droop ** -np.arange(len(residuals), 0, -1)
         charge_ff = float(np.dot(weights, residuals))
         if self.rng is not None:

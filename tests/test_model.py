@@ -112,10 +112,11 @@ def test_s_o_charge_counts_in_windows_only():
 
 
 def test_ota_offset_weighs_less_in_a_window_than_in_readout():
-    # gain 1 in both modes, against 16 vref / C_w of window output and s of readout per fF
+    # gain 1 in both modes: 3 mV on a window of 16 cycles at 600 mV on 250 fF is 0.078125 fF a cycle
     part = readout.Part(ideal(ota_offset_mv=3.0), 0.0)
     window = part.window_residual_ff([0.0] * 16)
-    assert window == pytest.approx(3 * part.parameters.window_feedback_ff / (16 * 600))
+    assert part.window_output_mv([0.0] * 16) == pytest.approx(3.0)
+    assert window == pytest.approx(0.078125)
     assert part.readout_residual_ff(0, 0, 0) == pytest.approx(3 / 12)
     # what the window's null leaves in readout: about 0.057 fF a millivolt
     assert 0.05 < (part.readout_residual_ff(0, 0, 0) - window) / 3 < 0.06
@@ -171,10 +172,55 @@ def test_kt_c_noise_of_the_summing_nodes():
     assert part.sample_noise_ff() == pytest.approx(math.sqrt(2 * 1.380649e-23 * 300 * 2.3e-12) / 0.6 * 1e15)
 
 
-def test_parts_with_the_same_seed_agree():
-    first = search.search(readout.Part(parameters.nominal(), 200, np.random.default_rng(5)))
-    second = search.search(readout.Part(parameters.nominal(), 200, np.random.default_rng(5)))
-    assert first == second
+def test_finite_gain_comes_out_of_the_feedback_capacitance():
+    # 600 mV / 12 mV/fF = 50 fF less 2300 fF / 4500 = 0.5111 fF, five times that in a window
+    values = parameters.nominal()
+    assert values.readout_feedback_ff == pytest.approx(49.48889, abs=1e-5)
+    assert values.window_feedback_ff == pytest.approx(247.44444, abs=1e-5)
+
+
+def test_droop_of_one_early_transfer_by_hand():
+    # gain 100: C_w = 5 x (50 - 23) = 135 fF, droop 1 + 2300 / 13500 = 1.170370 a cycle, so 1 fF in
+    # the first of 16 cycles leaves 600/135 / 1.170370^16 = 0.35867 mV
+    part = readout.Part(ideal(ota_gain=100.0), 0.0)
+    assert part.parameters.window_feedback_ff == pytest.approx(135.0)
+    assert part.window_output_mv([1.0] + [0.0] * 15) == pytest.approx(0.35867, abs=1e-4)
+    assert part.window_output_mv([0.0] * 15 + [1.0]) == pytest.approx(600 / 135 / 1.170370, abs=1e-4)
+
+
+def quiet(**changes):
+    """Nominal spreads with every drawn part term off, so only the noise named is drawn."""
+    values = dict(unit_sigma_ff=0.0, su_injection_sigma_ff=0.0, so_injection_sigma_ff=0.0, leakage_sigma_pa=0.0,
+                  ota_offset_sigma_mv=0.0, comparator_offset_sigma_mv=0.0, ota_noise_factor=0.0,
+                  flicker_noise_ff=0.0)
+    values.update(changes)
+    return ideal(**values)
+
+
+def test_kt_c_draw_every_cycle():
+    # 2 kT C at 300 K on 2.3 pF over 0.6 V is 0.23005 fF, times the OTA's factor of 1.5
+    part = readout.Part(quiet(ota_noise_factor=1.5, temperature_c=26.85), 0.0, np.random.default_rng(11))
+    cycles = np.array([part.cycle_residual_ff(0, 0) for _ in range(4000)])
+    assert np.std(cycles) == pytest.approx(1.5 * 0.23005, rel=0.04)
+    assert abs(np.mean(cycles)) < 0.02
+    # the draw is a new one each cycle, not one per part
+    assert abs(np.corrcoef(cycles[:-1], cycles[1:])[0, 1]) < 0.1
+
+
+def test_flicker_draw_in_each_readout_and_window():
+    part = readout.Part(quiet(flicker_noise_ff=0.05), 0.0, np.random.default_rng(12))
+    readouts = np.array([part.readout_residual_ff(0, 0, 0) for _ in range(2000)])
+    assert np.std(readouts) == pytest.approx(0.05, rel=0.08)
+    # in a window the draw is charge on the 250 fF: 0.05 fF x 600 / 250 = 0.12 mV
+    windows = np.array([part.window_output_mv([0.0] * 16) for _ in range(2000)])
+    assert np.std(windows) == pytest.approx(0.12, rel=0.08)
+
+
+def test_noiseless_part_repeats_and_a_noisy_one_does_not():
+    quiet_part = readout.Part(quiet(), 0.0, np.random.default_rng(13))
+    assert quiet_part.readout_residual_ff(0, 0, 0) == quiet_part.readout_residual_ff(0, 0, 0) == 0.0
+    noisy = readout.Part(quiet(ota_noise_factor=1.0), 0.0, np.random.default_rng(13))
+    assert noisy.readout_residual_ff(0, 0, 0) != noisy.readout_residual_ff(0, 0, 0)
 
 
 # parameter files
