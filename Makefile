@@ -3,7 +3,7 @@ CONFIG := signoff/semicap_trim.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all build layout test trim signoff results cpu figures crossings range histogram clean
+.PHONY: all build layout test trim signoff results cpu figures crossings range model-trims histogram clean
 
 all: build
 
@@ -70,6 +70,29 @@ range: build
 	  --out build/range/trim > build/range/trim.txt 2>&1 || echo "signoff sim of the range trims ended with $$?"
 	$(PYTHON) scripts/run_table.py --run build/range/trim --title "Trims at the ends of the range" \
 	  --note "$(call RUN_NOTE_OF,range)" --out doc/range_runs.rst
+
+# The model's own search at +200 and -150 fF beside a nominal trim on transistors, at three corners;
+# the two trims of a corner run side by side, so at most two ngspice runs at a time
+MODEL_TRIM_CORNERS := typical slow_cold fast_hot
+model-trims: build
+	rm -rf build/model_trims
+	mkdir -p build/model_trims
+	for corner in $(MODEL_TRIM_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/model_trims/model_$$corner \
+	    > build/model_trims/model_$$corner.txt 2>&1 || echo "signoff sim of the model at $$corner ended with $$?"; \
+	done
+	for corner in $(MODEL_TRIM_CORNERS); do \
+	  for mismatch in 200 -150; do \
+	    (signoff sim $(CONFIG) trim --corner $$corner --samples 0 --at mismatch_ff=$$mismatch \
+	      --out build/model_trims/trim_$${corner}_$$mismatch > build/model_trims/trim_$${corner}_$$mismatch.txt 2>&1 \
+	      || echo "signoff sim of the trim at $$corner, $$mismatch fF ended with $$?") & \
+	  done; \
+	  wait; \
+	done
+	$(PYTHON) scripts/model_trims.py $(foreach corner,$(MODEL_TRIM_CORNERS),--model build/model_trims/model_$(corner) \
+	  --corner $(corner) --trim build/model_trims/trim_$(corner)_200 --trim build/model_trims/trim_$(corner)_-150) \
+	  --title "The model's search beside trims on transistors" --note "$(call RUN_NOTE_OF,model-trims)" \
+	  --out doc/model_trims.rst
 
 signoff: build
 	signoff run $(CONFIG)
