@@ -1,11 +1,10 @@
-// Calibration logic of the trim array.
-// In readout it drives the array with the sign, code and duty in force, dithering between codes c and c + 1
-// over a free-running count of 16 cycles. A rising start runs the search: one 18-cycle window at code 0 picks
-// the sign, five windows set the coarse bits and four windows the duty, each kept while the comparator still
-// sees the residual on the side it started from. Every output is a register clocked by lclk, early in
-// phase 1, so the select lines move while the OTA sits in unity gain. The last cycle of a window is a
-// decision cycle: hold asks the phase generator one cycle ahead to skip its phase 1, and the array and the
-// averaging count stay as they are through it, so nothing reaches the held integrator.
+// Calibration logic of the trim array. In readout it dithers the array between codes c and c + 1 over a
+// free-running count of 16 cycles, and a rising start runs the search (a sign window at code 0, five coarse
+// windows and four duty windows of 18 cycles, each bit kept while the comparator sees the residual on the side
+// it started from). Every output is a register on lclk, early in phase 1, so the select lines move while the
+// OTA sits in unity gain. The last cycle of a window is a decision cycle, in which the phase generator skips
+// phase 1 on hold and nothing that reaches a switch may move, so a load or start that arrives on its edge
+// waits one cycle.
 
 module trim_ctrl (
     input  logic       clk,
@@ -34,16 +33,24 @@ module trim_ctrl (
     logic       sign, start_seen, first_decision;
     logic [4:0] magnitude, cycle;
     logic [3:0] fraction, count, window;
+    logic       load_waiting, start_waiting;
+    logic [5:0] code_waiting;
+    logic [3:0] duty_waiting;
 
-    logic       sign_next, cal_next, done_next, range_next, first_next, deciding;
+    logic       sign_next, cal_next, done_next, range_next, first_next, deciding, loading, starting;
     logic [4:0] magnitude_next, cycle_next, level;
-    logic [3:0] fraction_next, count_next, window_next;
+    logic [3:0] fraction_next, count_next, window_next, duty_load;
     logic [5:0] groups;
     logic [4:0] magnitude_in;
     logic [1:0] eights;
     logic       sign_in;
 
-    assign {sign_in, magnitude_in} = code_in;
+    // The phase generator latched hold at this cycle's clk edge, so this lclk edge starts a decision
+    // cycle. A load or start here is kept, with its code, and takes effect on the next edge.
+    assign deciding = hold;
+    assign loading = !deciding && (load || load_waiting);
+    assign starting = !deciding && ((start && !start_seen) || start_waiting);
+    assign {sign_in, magnitude_in, duty_load} = load ? {code_in, duty_in} : {code_waiting, duty_waiting};
 
     // search and mode
     always_comb begin
@@ -57,14 +64,14 @@ module trim_ctrl (
         window_next = window;
         cycle_next = cycle;
 
-        if (load) begin
+        if (loading) begin
             sign_next = sign_in;
             magnitude_next = magnitude_in;
-            fraction_next = duty_in;
+            fraction_next = duty_load;
             cal_next = 1'b0;
             done_next = 1'b0;
             range_next = 1'b0;
-        end else if (start && !start_seen) begin
+        end else if (starting) begin
             sign_next = 1'b0;
             magnitude_next = '0;
             fraction_next = '0;
@@ -112,8 +119,6 @@ module trim_ctrl (
     end
 
     // averaging count and array decoder
-    assign deciding = cal_next && cycle_next == LAST_CYCLE;
-
     always_comb begin
         if (deciding)
             count_next = count;
@@ -135,6 +140,10 @@ module trim_ctrl (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             start_seen <= 1'b0;
+            load_waiting <= 1'b0;
+            start_waiting <= 1'b0;
+            code_waiting <= '0;
+            duty_waiting <= '0;
             first_decision <= 1'b0;
             sign <= 1'b0;
             magnitude <= '0;
@@ -153,6 +162,12 @@ module trim_ctrl (
             duty <= '0;
         end else begin
             start_seen <= start;
+            load_waiting <= deciding && load;
+            start_waiting <= deciding && start && !start_seen;
+            if (deciding && load) begin
+                code_waiting <= code_in;
+                duty_waiting <= duty_in;
+            end
             first_decision <= first_next;
             sign <= sign_next;
             magnitude <= magnitude_next;
