@@ -13,7 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "benches" / "logic"
 RTL = ROOT / "rtl" / "trim_ctrl.sv"
-TESTS = ("search_nominal", "search_parts", "out_of_range", "fixed_code", "reset_mid_search")
+TESTS = ("search_nominal", "search_parts", "out_of_range", "fixed_code", "reset_mid_search", "load_mid_search",
+         "start_mid_search")
 
 
 class BenchError(RuntimeError):

@@ -6,6 +6,7 @@ import os
 import cocotb
 import numpy as np
 from cocotb.triggers import Timer
+from cocotb.types import Logic
 
 from model import parameters, readout, search
 
@@ -17,6 +18,8 @@ INTEGRATING_CYCLES = 16
 SEARCH_WINDOWS = 10
 OUT_OF_RANGE_WINDOWS = 6
 OUTPUTS = ("sel_p", "sel_n", "cal", "wrst", "hold", "done", "out_of_range", "code", "duty")
+SWITCH_LINES = {"sel_p": 6, "sel_n": 6, "cal": 1, "wrst": 1}
+DECISION_CYCLE = 17
 
 
 def level_of(word):
@@ -51,37 +54,63 @@ class Record:
             out.write(json.dumps({"test": self.test, "checks": self.checks, "failures": self.failures}) + "\n")
 
 
+class UnknownOutput(RuntimeError):
+    pass
+
+
 class Bench:
     """trim_ctrl on its logic clock, with the comparator and integrator of a model part.
 
     Each cycle starts with clk rising (phase 1). The phase generator has latched hold there,
     so a held cycle is a decision cycle whose strobe comes before lclk. lclk rises 25 ns into
     the cycle, and the select lines that it sets are integrated in phase 2 of the same cycle.
+    The comparator's output latch gives each decision from its strobe on and keeps it until the
+    next strobe. It is unknown until its first strobe, so logic that reads it too early goes
+    unknown.
     """
 
     def __init__(self, dut, record):
         self.dut = dut
         self.record = record
         self.part = None
-        self.residuals = None
+        self.window = None
         self.windows = []
-        self.decisions = []
         self.cycles = 0
 
+    @property
+    def decisions(self):
+        return [window["decision"] for window in self.windows if "decision" in window]
+
     def value(self, name):
-        return int(getattr(self.dut, name).value)
+        value = getattr(self.dut, name).value
+        if not value.is_resolvable:
+            self.record.check(False, f"{name} reads {value} after {self.cycles} cycles")
+            raise UnknownOutput(f"{name} reads {value} after {self.cycles} cycles")
+        return int(value)
 
     def outputs(self):
         return {name: self.value(name) for name in OUTPUTS}
 
     async def reset(self):
         dut = self.dut
-        for name in ("clk", "start", "decision", "load", "code_in", "duty_in"):
+        for name in ("clk", "start", "load", "code_in", "duty_in"):
             getattr(dut, name).value = 0
+        dut.decision.value = Logic("X")
         dut.rst_n.value = 0
         await Timer(PERIOD_NS, "ns")
         dut.rst_n.value = 1
-        self.residuals = None
+        self.window = None
+
+    def strobe(self):
+        """Comparator decision on the window just integrated, latched on the decision input."""
+        window = self.window
+        if not self.record.check(window is not None, f"decision cycle outside a window after {self.cycles} cycles"):
+            return
+        self.record.check(len(window["residuals"]) == INTEGRATING_CYCLES,
+                          f"window {window['index']} integrated {len(window['residuals'])} cycles, not 16")
+        window["decision"] = window["part"].window_decision(window["residuals"])
+        self.dut.decision.value = window["decision"]
+        self.window = None
 
     async def step(self, start=0, load=0, code_in=0, duty_in=0):
         dut = self.dut
@@ -90,18 +119,13 @@ class Bench:
         dut.code_in.value = code_in
         dut.duty_in.value = duty_in
         held = self.value("hold")
-        before = (self.value("sel_p"), self.value("sel_n"))
+        before = {name: self.value(name) for name in SWITCH_LINES}
+        where = f"window {self.window['index']}" if self.window is not None else f"cycle {self.cycles + 1}"
 
         # comparator strobe in the skipped phase 1
         await Timer(STROBE_NS, "ns")
-        if held and self.residuals is not None:
-            self.record.check(len(self.residuals) == INTEGRATING_CYCLES,
-                              f"window {len(self.windows)} integrated {len(self.residuals)} cycles, not 16")
-            decision = self.part.window_decision(self.residuals)
-            dut.decision.value = decision
-            self.decisions.append(decision)
-            self.windows[-1]["decision"] = decision
-            self.residuals = None
+        if held:
+            self.strobe()
 
         await Timer(LCLK_DELAY_NS - STROBE_NS, "ns")
         dut.clk.value = 1
@@ -110,17 +134,21 @@ class Bench:
         after = (state["sel_p"], state["sel_n"])
         self.cycles += 1
 
+        self.record.check(not state["hold"] or state["cal"], f"hold without cal after {self.cycles} cycles")
         if held:
-            self.record.check(after == before, f"window {len(self.windows) - 1}: select lines moved from {before} "
-                                               f"to {after} on the edge that starts a decision cycle")
+            moved = [f"{name} {before[name]:0{width}b} to {state[name]:0{width}b}"
+                     for name, width in SWITCH_LINES.items() if state[name] != before[name]]
+            self.record.check(not moved, f"{where}: {', '.join(moved)} "
+                                         f"on the edge that starts a decision cycle")
         elif state["wrst"]:
             self.record.check(state["cal"] == 1, "wrst without cal")
-            self.residuals = []
-            self.windows.append({"code": state["code"], "duty": state["duty"], "levels": []})
+            self.window = {"index": len(self.windows), "code": state["code"], "duty": state["duty"],
+                           "levels": [], "residuals": [], "part": self.part}
+            self.windows.append(self.window)
         elif state["cal"]:
-            if self.record.check(self.residuals is not None, "integrating cycle outside a window"):
-                self.residuals.append(self.part.cycle_residual_ff(*after))
-                self.windows[-1]["levels"].append(self.level(state))
+            if self.record.check(self.window is not None, "integrating cycle outside a window"):
+                self.window["residuals"].append(self.window["part"].cycle_residual_ff(*after))
+                self.window["levels"].append(self.level(state))
 
         await Timer(PERIOD_NS // 2 - LCLK_DELAY_NS - 1, "ns")
         dut.clk.value = 0
@@ -136,18 +164,34 @@ class Bench:
         self.record.check(level is not None, f"select word {word:06b} is not a legal thermometer")
         return level
 
-    async def run_search(self, part):
+    async def begin_search(self, part):
+        """The edge with start high; a window still open keeps the part it integrates."""
         self.part = part
         self.windows = []
-        self.decisions = []
-        self.residuals = None
-        state = await self.step(start=1)
+        return await self.step(start=1)
+
+    async def finish_search(self):
+        state = None
         for _ in range(SEARCH_WINDOWS * WINDOW_CYCLES + 4):
             state = await self.step()
             if state["done"]:
                 break
         self.record.check(state["done"] == 1 and state["cal"] == 0, "search did not end with done")
         return state
+
+    async def run_search(self, part):
+        await self.begin_search(part)
+        return await self.finish_search()
+
+    async def search_until(self, part, window, cycle):
+        """Start a search and stop before its edge at a window and cycle (cycle 0 is the reset cycle)."""
+        await self.begin_search(part)
+        for _ in range(window * WINDOW_CYCLES + cycle - 1):
+            await self.step()
+        position = f"window {window} cycle {cycle}"
+        self.record.check(self.value("cal") == 1, f"search not running before {position}")
+        self.record.check(self.value("hold") == (cycle == DECISION_CYCLE),
+                          f"hold {self.value('hold')} before {position}")
 
     async def readout_levels(self, cycles):
         levels = []
@@ -294,7 +338,7 @@ async def reset_mid_search(dut):
     state = bench.outputs()
     record.check(all(value == 0 for value in state.values()), f"outputs {state} in reset")
     await Timer(PERIOD_NS - 301, "ns")
-    bench.residuals = None
+    bench.window = None
     for _ in range(2):
         state = await bench.step()
         record.check(all(value == 0 for value in state.values()), f"outputs {state} with reset held")
@@ -304,4 +348,66 @@ async def reset_mid_search(dut):
 
     state = await bench.run_search(readout.Part(nominal, -150.0))
     compare_search(record, bench, state, readout.Part(nominal, -150.0), "search after reset")
+    record.save()
+
+
+# (window, cycle, sign, code, duty); cycle 17 is the decision cycle, so its load waits one edge
+LOADS = ((1, 17, 0, 5, 3), (3, 7, 1, 12, 15), (0, 1, 0, 20, 9), (4, 16, 1, 7, 1), (9, 17, 1, 30, 6), (6, 17, 0, 0, 0))
+
+
+@cocotb.test()
+async def load_mid_search(dut):
+    """load in a search, on ordinary edges and on the edge that starts a decision cycle."""
+    record, bench = await start_bench(dut, "load_mid_search")
+    part = readout.Part(parameters.nominal(), 100.0)
+    for window, cycle, sign, magnitude, duty in LOADS:
+        label = f"load {sign}/{magnitude}/{duty} at window {window} cycle {cycle}"
+        code_in = sign << 5 | magnitude
+        await bench.search_until(part, window, cycle)
+        before = bench.outputs()
+        state = await bench.step(load=1, code_in=code_in, duty_in=duty)
+        if cycle == DECISION_CYCLE:
+            record.check(state["cal"] == 1 and state["code"] == before["code"],
+                         f"{label}: cal {state['cal']}, code {before['code']} to {state['code']} "
+                         f"on the edge that starts a decision cycle")
+            # code_in goes back to 0 here, so a load that reads it one edge late loads code 0
+            state = await bench.step()
+        record.check(state["cal"] == 0 and state["wrst"] == 0 and state["hold"] == 0,
+                     f"{label}: cal {state['cal']} wrst {state['wrst']} hold {state['hold']} after the load")
+        record.check(state["done"] == 0 and state["out_of_range"] == 0,
+                     f"{label}: done {state['done']} out_of_range {state['out_of_range']} after the load")
+        record.check(state["code"] == code_in and state["duty"] == duty,
+                     f"{label}: code {state['code']} duty {state['duty']} after the load")
+        await check_readout(record, bench, sign, magnitude, duty, label)
+        record.check(bench.value("cal") == 0, f"{label}: the search came back after the load")
+    record.save()
+
+
+# (window, cycle) of the start; the first search is at +200 fF and the one it starts at -150 fF
+STARTS = ((2, 9), (1, 17), (4, 16), (9, 17), (0, 5), (5, 17))
+
+
+@cocotb.test()
+async def start_mid_search(dut):
+    """A rising start in a search begins a new one, on the next edge where it starts a decision cycle."""
+    record, bench = await start_bench(dut, "start_mid_search")
+    nominal = parameters.nominal()
+    for window, cycle in STARTS:
+        label = f"start at window {window} cycle {cycle}"
+        await bench.search_until(readout.Part(nominal, 200.0), window, cycle)
+        before = bench.outputs()
+        state = await bench.begin_search(readout.Part(nominal, -150.0))
+        if cycle == DECISION_CYCLE:
+            record.check(state["cal"] == 1 and state["code"] == before["code"] and state["wrst"] == 0,
+                         f"{label}: code {before['code']} to {state['code']}, wrst {state['wrst']} "
+                         f"on the edge that starts a decision cycle")
+            state = await bench.step()
+        record.check(state["wrst"] == 1 and state["cal"] == 1 and state["hold"] == 0 and state["done"] == 0,
+                     f"{label}: wrst {state['wrst']} cal {state['cal']} hold {state['hold']} done {state['done']} "
+                     f"on the edge after the start")
+        record.check(state["code"] == 0 and state["duty"] == 0 and state["sel_p"] == 0 and state["sel_n"] == 0,
+                     f"{label}: code {state['code']} duty {state['duty']} sel_p {state['sel_p']:06b} "
+                     f"sel_n {state['sel_n']:06b} on the edge after the start")
+        state = await bench.finish_search()
+        compare_search(record, bench, state, readout.Part(nominal, -150.0), label)
     record.save()
