@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -94,12 +95,43 @@ def test_reset_test_finds_a_register_without_reset(tmp_path):
     assert logic_bench.run_reset_test(tmp_path, rtl=copy) == 24
 
 
-# select words as the bench reads them back
+# the cocotb module, outside the simulator
 
-def test_every_level_reads_back():
+def search_module():
     sys.path.insert(0, str(ROOT))
     sys.path.insert(0, str(ROOT / "benches" / "logic"))
     import search_test
+    return search_test
+
+
+def test_bench_requires_every_cocotb_test():
+    source = (ROOT / "benches" / "logic" / "search_test.py").read_text()
+    defined = re.findall(r"^@cocotb\.test\(\)\nasync def (\w+)\(", source, re.MULTILINE)
+    assert len(defined) == 7
+    assert sorted(defined) == sorted(logic_bench.TESTS)
+
+
+def test_moved_lines_name_each_change():
+    search_test = search_module()
+    still = {"sel_p": 0, "sel_n": 0b011000, "cal": 1, "wrst": 0}
+    loaded = {"sel_p": 0, "sel_n": 0b000101, "cal": 0, "wrst": 0}
+    assert search_test.moved_lines(still, dict(still)) == []
+    assert search_test.moved_lines(still, loaded) == ["sel_n 011000 to 000101", "cal 1 to 0"]
+    assert search_test.moved_lines(loaded, still) == ["sel_n 000101 to 011000", "cal 0 to 1"]
+    started = dict(still, sel_n=0, wrst=1)
+    assert search_test.moved_lines(still, started) == ["sel_n 011000 to 000000", "wrst 0 to 1"]
+
+
+def test_moved_lines_need_every_switch_line():
+    search_test = search_module()
+    with pytest.raises(KeyError):
+        search_test.moved_lines({"sel_p": 0, "sel_n": 0, "cal": 1}, {"sel_p": 0, "sel_n": 0, "cal": 1, "wrst": 0})
+
+
+# select words as the bench reads them back
+
+def test_every_level_reads_back():
+    search_test = search_module()
     from model import readout
 
     assert [search_test.level_of(readout.select_word(level)) for level in range(32)] == list(range(32))

@@ -30,6 +30,12 @@ def level_of(word):
     return (word & 7) + 8 * bin(eights).count("1")
 
 
+def moved_lines(before, after):
+    """Each line that reaches a switch and differs between two readings, as 'name old to new'."""
+    return [f"{name} {before[name]:0{width}b} to {after[name]:0{width}b}"
+            for name, width in SWITCH_LINES.items() if after[name] != before[name]]
+
+
 class Record:
     """Counts checks and keeps a line for each that failed."""
 
@@ -136,8 +142,7 @@ class Bench:
 
         self.record.check(not state["hold"] or state["cal"], f"hold without cal after {self.cycles} cycles")
         if held:
-            moved = [f"{name} {before[name]:0{width}b} to {state[name]:0{width}b}"
-                     for name, width in SWITCH_LINES.items() if state[name] != before[name]]
+            moved = moved_lines(before, state)
             self.record.check(not moved, f"{where}: {', '.join(moved)} "
                                          f"on the edge that starts a decision cycle")
         elif state["wrst"]:
@@ -170,10 +175,10 @@ class Bench:
         self.windows = []
         return await self.step(start=1)
 
-    async def finish_search(self):
+    async def finish_search(self, start=0):
         state = None
         for _ in range(SEARCH_WINDOWS * WINDOW_CYCLES + 4):
-            state = await self.step()
+            state = await self.step(start=start)
             if state["done"]:
                 break
         self.record.check(state["done"] == 1 and state["cal"] == 0, "search did not end with done")
@@ -286,10 +291,10 @@ async def search_parts(dut):
 
 @cocotb.test()
 async def out_of_range(dut):
-    """Mismatch beyond code 31: duty 0, the flag, and the array never wraps."""
+    """Mismatch beyond code 31: duty 0, the flag, and the array never wraps; a load or start clears the flag."""
     record, bench = await start_bench(dut, "out_of_range")
     nominal = parameters.nominal()
-    for mismatch in (300.0, -300.0, 290.0):
+    for mismatch, clear in ((300.0, "start"), (-300.0, "load"), (290.0, "start")):
         state = await bench.run_search(readout.Part(nominal, mismatch))
         label = f"{mismatch:+} fF"
         compare_search(record, bench, state, readout.Part(nominal, mismatch), label)
@@ -298,6 +303,16 @@ async def out_of_range(dut):
         record.check(state["out_of_range"] == 1, f"{label}: out_of_range not set")
         levels = await check_readout(record, bench, int(mismatch < 0), 31, 0, label)
         record.check(all(level == 31 for level in levels), f"{label}: readout left code 31: {levels}")
+
+        if clear == "load":
+            await bench.step(load=1, code_in=3, duty_in=2)
+            state = bench.outputs()
+            record.check(state["out_of_range"] == 0 and state["done"] == 0,
+                         f"{label}: out_of_range {state['out_of_range']} done {state['done']} after a load")
+        else:
+            inside = mismatch / 3
+            state = await bench.run_search(readout.Part(nominal, inside))
+            compare_search(record, bench, state, readout.Part(nominal, inside), f"{inside:+.1f} fF after {label}")
     record.save()
 
 
@@ -410,4 +425,14 @@ async def start_mid_search(dut):
                      f"sel_n {state['sel_n']:06b} on the edge after the start")
         state = await bench.finish_search()
         compare_search(record, bench, state, readout.Part(nominal, -150.0), label)
+
+    # a start held high runs one search and no more
+    label = "start held high"
+    await bench.begin_search(readout.Part(nominal, 60.0))
+    state = await bench.finish_search(start=1)
+    compare_search(record, bench, state, readout.Part(nominal, 60.0), label)
+    for _ in range(WINDOW_CYCLES):
+        state = await bench.step(start=1)
+        record.check(state["done"] == 1 and state["cal"] == 0,
+                     f"{label}: done {state['done']} cal {state['cal']} after the search")
     record.save()
