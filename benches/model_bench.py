@@ -135,22 +135,30 @@ def agreement_error(pairs):
     return max(abs(model - transistor) for model, transistor in pairs)
 
 
-def window_decay(steps_mv):
-    """Share of the held output kept from one window cycle to the next, and the charge each cycle adds
-    in mV, by a straight-line fit of each output after a transfer on the one before it.
+def window_decay(curves_mv):
+    """How the window keeps its held output from one cycle to the next, from the output after each
+    transfer of one or more windows: (share kept, part in the cube of the output per mV squared).
 
-    The first transfer after the reset cycle is left out, since it starts from the reset.
+    Each output is fitted on the one before it, a share of it and of its cube, plus a charge of its
+    own window. The first transfer after the reset cycle is left out, since it starts from the reset.
     """
-    steps = np.asarray(steps_mv, dtype=float)
-    if steps.shape != (readout.WINDOW_CYCLES,):
-        raise BenchError(f"{steps.size} window outputs read, not {readout.WINDOW_CYCLES}")
-    before, after = steps[1:-1], steps[2:]
-    if np.ptp(before) <= 0:
-        raise BenchError("the window output did not move, so its decay cannot be read")
-    kept, added = np.polyfit(before, after, 1)
+    rows, targets = [], []
+    curves = [np.asarray(curve, dtype=float) for curve in curves_mv]
+    for index, curve in enumerate(curves):
+        if curve.shape != (readout.WINDOW_CYCLES,):
+            raise BenchError(f"{curve.size} window outputs read, not {readout.WINDOW_CYCLES}")
+        if np.ptp(curve[1:-1]) <= 0:
+            raise BenchError("a window output did not move, so its decay cannot be read")
+        for before, after in zip(curve[1:-1], curve[2:]):
+            charge = [0.0] * len(curves)
+            charge[index] = 1.0
+            rows.append([before, before ** 3] + charge)
+            targets.append(after)
+    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)
+    kept, cubic = float(solution[0]), float(solution[1])
     if not 0.5 < kept < 1.05:
         raise BenchError(f"the window keeps {kept:.4g} of its output a cycle, not a plausible reading")
-    return float(kept), float(added)
+    return kept, cubic
 
 
 def parameters_from_runs(steps_figures, readout_figures, comparator_figures, noise, parasitics, vref_v,
@@ -159,6 +167,7 @@ def parameters_from_runs(steps_figures, readout_figures, comparator_figures, noi
     parasitics."""
     ceq_p = runner.require(steps_figures, [f"ceq_p{code}_ff" for code in range(CODES)], "steps")
     ceq_n = runner.require(steps_figures, [f"ceq_n{code}_ff" for code in range(CODES)], "steps")
+    (mass_step,) = runner.require(steps_figures, ["mass_step_mv"], "steps")
     steps_p, misfit_p = group_steps(ceq_p)
     steps_n, misfit_n = group_steps(ceq_n)
     bottom_p, bottom_n, sense_asymmetry = parasitics
@@ -168,8 +177,9 @@ def parameters_from_runs(steps_figures, readout_figures, comparator_figures, noi
              "movement_code8_mv", "code7_output_mv", "code8_p_output_mv", "code7_p_output_mv"]
     vos, charge_mv, scale, gain, move_readout, move_window, window_mv, drift, code8_mv, move_code8, code7_mv, \
         code8_p_mv, code7_p_mv = runner.require(readout_figures, names, "readout")
-    window_steps = runner.require(readout_figures, [f"window_step{cycle}_mv" for cycle in range(readout.WINDOW_CYCLES)],
-                                  "readout")
+    window_names = [[f"window_step{cycle}_mv" for cycle in range(readout.WINDOW_CYCLES)]]
+    window_names += [[f"window{window}_step{cycle}_mv" for cycle in range(readout.WINDOW_CYCLES)] for window in (1, 2)]
+    window_curves = [runner.require(readout_figures, names, "readout") for names in window_names]
     (comparator_offset,) = runner.require(comparator_figures, ["comparator_offset_mv"], "comparator")
     if not scale > 0:
         raise BenchError(f"scale factor {scale} is not positive")
@@ -192,6 +202,8 @@ def parameters_from_runs(steps_figures, readout_figures, comparator_figures, noi
         "summing_node_ff": summing_node_ff,
         "ota_gain": gain,
         "window_loss": 0.0,
+        "window_loss_cubic": 0.0,
+        "window_loss_span_mv": max(abs(value) for curve in window_curves for value in curve),
         "steps_p_ff": steps_p,
         "steps_n_ff": steps_n,
         "bottom_p_ff": bottom_p,
@@ -220,10 +232,10 @@ def parameters_from_runs(steps_figures, readout_figures, comparator_figures, noi
 
     # The window's output after each transfer falls short of a straight line by much more than
     # finite gain explains (2.8% a cycle at typical against 0.25%), so the rest is the window's own
-    # loss, read from the curve.
-    kept, _ = window_decay(window_steps)
-    finite_gain = values.summing_node_ff / (values.ota_gain * values.window_feedback_ff)
-    values = values.replace(window_loss=1 / kept - 1 - finite_gain)
+    # loss, read from the curves of three windows at code 0.
+    kept, cubic = window_decay(window_curves)
+    droop = readout.Part(values, 0).window_droop()
+    values = values.replace(window_loss=1 - kept * droop, window_loss_cubic=-cubic * droop)
 
     # The held output drifts only by leakage in the decision cycle. What the readout at code 0
     # carries beyond leakage and the summing nodes' move is S_u's injection; what the window
@@ -256,7 +268,8 @@ def parameters_from_runs(steps_figures, readout_figures, comparator_figures, noi
         extra = [-direction * code7_error / 3] * 3 + [-direction * code8_error] * 3
         changes[f"steps_{side}_ff"] = [step + more for step, more in zip(getattr(values, f"steps_{side}_ff"), extra)]
     values = values.replace(**changes)
-    checks = {"steps_misfit_p_ff": misfit_p, "steps_misfit_n_ff": misfit_n, "window_kept": kept}
+    checks = {"steps_misfit_p_ff": misfit_p, "steps_misfit_n_ff": misfit_n, "mass_step_mv": mass_step,
+              "window_kept": kept, "window_kept_cubic_per_mv2": cubic}
     for side, (sign, eight, seven, direction) in readings.items():
         suffix = "" if side == "n" else "_p"
         checks[f"code8{suffix}_error_ff"], checks[f"code7{suffix}_error_ff"] = first[side]
@@ -461,10 +474,12 @@ def bench():
     stops.update(move_stops)
     measured = {(1, 8, "readout"): runner.require(readout_figures, ["movement_code8_p_mv"], "readout")[0]}
     move_windows = {}
+    move_readouts = []
     for mismatch, result, text in zip(MISMATCHES_FF, first_results, move_logs):
         figures = window_figures(text, f"moves_{label(mismatch)}")
         measured.update(measured_moves(result.code_sign, result.magnitude, MOVE_DUTY, figures))
         move_windows[(result.code_sign, result.magnitude, MOVE_DUTY)] = figures
+        move_readouts.append((mismatch, result, figures))
         blocks += cost.parse(text)
     parameters = with_moves(first, measured)
     path = work / PARAMETER_FILE
@@ -531,12 +546,12 @@ def bench():
         print(f"model_window_output_{name}_mv = {model_mv:.5g}")
         print(f"window_difference_{name}_ff = {window_pairs[-1][1]:.5g}")
         print(f"window_decision_{name} = {window['window_decision']:.0f}")
-        print(f"model_window_decision_{name} = {part.window_decision([part.cycle_residual_ff(*readout.selects(result.code_sign, level)) for level in readout.dither_levels(result.magnitude, result.duty)])}")
+        print(f"model_window_decision_{name} = {search.window(part, *setting)}")
         print(f"window_mass_step_{name}_mv = {window['mass_step_mv']:.6g}")
         print(f"window_output_common_{name}_mv = {window['output_common_mv']:.5g}")
 
-    for name in ("scale_mv_per_ff", "ota_gain", "ota_offset_mv", "comparator_offset_mv", "su_injection_ff",
-                 "so_injection_ff", "leakage_pa", "movement_readout_mv", "movement_window_mv", "movement_per_ff_mv",
+    for name in ("scale_mv_per_ff", "ota_gain", "window_loss", "window_loss_cubic", "ota_offset_mv",
+                 "comparator_offset_mv", "su_injection_ff", "so_injection_ff", "leakage_pa", "movement_readout_mv", "movement_window_mv", "movement_per_ff_mv",
                  "sense_asymmetry_ff", "ota_noise_factor", "flicker_noise_ff"):
         print(f"parameter_{name} = {getattr(parameters, name):.5g}")
     for side in ("p", "n"):
@@ -548,6 +563,14 @@ def bench():
         side = "p" if sign else "n"
         print(f"{mode}_move_{side}{level}_mv = {move:.5g}")
         print(f"line_{mode}_move_{side}{level}_mv = {line_mv(first, sign, level, mode):.5g}")
+    # readouts of the move runs at their two codes against the model, for the record
+    for mismatch, result, figures in move_readouts:
+        part = readout.Part(parameters, mismatch)
+        upper = min(result.magnitude + 1, readout.LAST_CODE)
+        for level, name in ((result.magnitude, "readout_code_mv"), (upper, "readout_next_mv")):
+            model = part.readout_residual_ff(result.code_sign, level, 0)
+            print(f"moves_{label(mismatch)}_code{level}_readout_error_ff = "
+                  f"{figures[name] / parameters.scale_mv_per_ff - model:.4g}")
     for name, value in checks.items():
         print(f"{name} = {value:.4g}")
     readout_error = agreement_error(readout_pairs)

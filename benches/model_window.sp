@@ -75,10 +75,13 @@ end
 let move_window_next = 0
 let move_window_code = 0
 let mass_step = 0
+let window_steps = vector(16)
 let cycle = 16
 while cycle < 32
   let t1 = (cycle + 0.49)*1u
   let t2 = (cycle + 1)*1u - 15n
+  meas tran sample find output at=$&t2
+  let window_steps[cycle - 16] = sample*1000
   meas tran start_level find common at=$&t1
   meas tran end_level find common at=$&t2
   meas tran mass_low find v(mass) at=$&t1
@@ -123,5 +126,11 @@ echo "window_output_mv = $&window_output_mv"
 echo "held_drift_mv_per_us = $&held_drift_mv_per_us"
 echo "output_common_mv = $&output_common_mv"
 echo "window_decision = $&decision_high"
+let step = 0
+while step < 16
+  let value = window_steps[step]
+  echo "window_step{$&step}_mv = $&value"
+  let step = step + 1
+end
 .endc
 .end

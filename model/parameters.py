@@ -24,6 +24,8 @@ class Parameters:
     summing_node_ff: float
     ota_gain: float
     window_loss: float
+    window_loss_cubic: float
+    window_loss_span_mv: float
     steps_p_ff: tuple
     steps_n_ff: tuple
     bottom_p_ff: tuple
@@ -70,7 +72,8 @@ class Parameters:
 
 GROUP_LISTS = ("steps_p_ff", "steps_n_ff", "bottom_p_ff", "bottom_n_ff")
 CODE_LISTS = ("readout_move_p_mv", "readout_move_n_mv", "window_move_p_mv", "window_move_n_mv")
-POSITIVE = ("vref_v", "scale_mv_per_ff", "feedback_ratio", "summing_node_ff", "ota_gain", "leakage_time_ns")
+POSITIVE = ("vref_v", "scale_mv_per_ff", "feedback_ratio", "summing_node_ff", "ota_gain", "leakage_time_ns",
+            "window_loss_span_mv")
 SIGMAS = ("unit_sigma_ff", "su_injection_sigma_ff", "so_injection_sigma_ff", "leakage_sigma_pa",
           "ota_offset_sigma_mv", "comparator_offset_sigma_mv", "ota_noise_factor", "flicker_noise_ff")
 

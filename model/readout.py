@@ -127,20 +127,31 @@ class Part:
 
     # window and readout
     def window_droop(self):
-        """Factor by which the held window output falls in each cycle: finite gain and the window's own loss."""
+        """Factor by which finite gain cuts the held window output in each cycle."""
         p = self.parameters
-        return 1 + p.summing_node_ff / (p.ota_gain * p.window_feedback_ff) + p.window_loss
+        return 1 + p.summing_node_ff / (p.ota_gain * p.window_feedback_ff)
+
+    def window_loss_mv(self, output_mv):
+        """Held output that the window itself loses in the next cycle, beyond finite gain.
+
+        The cube is read over outputs up to the span, and held there beyond it, because it would
+        otherwise run away in the coarse windows, whose outputs reach the rails.
+        """
+        p = self.parameters
+        within = min(max(output_mv, -p.window_loss_span_mv), p.window_loss_span_mv)
+        return p.window_loss * output_mv + p.window_loss_cubic * within ** 3
 
     def window_output_mv(self, residuals_ff):
-        """Held output after the window's transfers, each one cut by the droop of the cycles after it."""
+        """Held output after the window's transfers, each one cut by the droop and loss of the cycles after it."""
         p = self.parameters
-        residuals = np.asarray(residuals_ff, dtype=float)
+        per_ff_mv = p.vref_v * 1000 / p.window_feedback_ff
         droop = self.window_droop()
-        weights = droop ** -np.arange(len(residuals), 0, -1)
-        charge_ff = float(np.dot(weights, residuals))
+        output_mv = 0.0
+        for residual in np.asarray(residuals_ff, dtype=float):
+            output_mv = (output_mv - self.window_loss_mv(output_mv) + residual * per_ff_mv) / droop
         if self.rng is not None:
-            charge_ff += self.rng.normal(0.0, p.flicker_noise_ff)
-        return charge_ff * p.vref_v * 1000 / p.window_feedback_ff + self.ota_offset_mv
+            output_mv += self.rng.normal(0.0, p.flicker_noise_ff) * per_ff_mv
+        return output_mv + self.ota_offset_mv
 
     def window_decision(self, residuals_ff):
         return int(self.window_output_mv(residuals_ff) - self.comparator_offset_mv > 0)

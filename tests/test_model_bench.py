@@ -52,24 +52,26 @@ def test_labels_of_the_mismatches():
 PARASITICS = ([10.0, 30.0, 44.0, 68.0, 88.0, 75.0], [9.6, 29.0, 42.0, 65.0, 89.0, 73.0], 20.0)
 
 
-def decaying(kept, added, cycles=16):
-    """Window outputs after each transfer of a window that keeps a share of its output a cycle."""
+def decaying(kept, added, cubic=0.0, cycles=16):
+    """Window outputs after each transfer of a window that keeps a share of its output and of its cube."""
     outputs, level = [], 0.0
     for _ in range(cycles):
-        level = kept * level + added
+        level = kept * level + cubic * level ** 3 + added
         outputs.append(level)
     return outputs
 
 
 def figures(window_mv, drift=0.0, charge_mv=1.2, vos=0.5, scale=12.0, code8_mv=0.5, move_code8=-10.0, code7_mv=0.5,
-            code8_p_mv=0.5, code7_p_mv=0.5, kept=0.97):
+            code8_p_mv=0.5, code7_p_mv=0.5, kept=0.97, cubic=0.0):
     steps = {f"ceq_{side}{code}_ff": value for side in "pn" for code, value in enumerate(ceq_of(GROUPS_FF))}
+    steps["mass_step_mv"] = 599.4
     block = {"ota_offset_mv": vos, "readout_charge_mv": charge_mv, "scale_factor_mv_per_ff": scale,
              "ota_gain": 3000.0, "movement_readout_mv": -20.0, "movement_window_mv": -21.0,
              "window_output_mv": window_mv, "held_drift_mv_per_us": drift, "code8_output_mv": code8_mv,
              "movement_code8_mv": move_code8, "code7_output_mv": code7_mv, "code8_p_output_mv": code8_p_mv,
              "code7_p_output_mv": code7_p_mv, "movement_code8_p_mv": move_code8}
-    block.update({f"window_step{cycle}_mv": value for cycle, value in enumerate(decaying(kept, 2.0))})
+    for name, added in (("window", 2.0), ("window1", 21.0), ("window2", -17.0)):
+        block.update({f"{name}_step{cycle}_mv": value for cycle, value in enumerate(decaying(kept, added, cubic))})
     return steps, block, {"comparator_offset_mv": 2.0}, NOISE, PARASITICS
 
 
@@ -220,27 +222,34 @@ def test_select_sources_move_lines_30_ns_into_phase_1():
     assert swapped["Vselect_n0"] == "Vselect_n0 select_n0 0 0"
 
 
-def test_window_decay_of_a_known_curve():
-    kept, added = model_bench.window_decay(decaying(0.972, 2.6))
-    assert (kept, added) == (pytest.approx(0.972), pytest.approx(2.6))
+def test_window_decay_of_known_curves():
+    curves = [decaying(0.972, 2.6), decaying(0.972, 21.0), decaying(0.972, -17.0)]
+    assert model_bench.window_decay(curves) == (pytest.approx(0.972), pytest.approx(0, abs=1e-12))
+    # a cube that keeps more of a large output, seen by the two windows that swing far
+    curves = [decaying(0.972, 2.6, 2e-7), decaying(0.972, 21.0, 2e-7), decaying(0.972, -17.0, 2e-7)]
+    assert model_bench.window_decay(curves) == (pytest.approx(0.972), pytest.approx(2e-7))
     # a first transfer that starts from the reset does not move the fit
-    outputs = decaying(0.972, 2.6)
-    outputs = [value - 0.3 * 0.972 ** cycle for cycle, value in enumerate(outputs)]
-    assert model_bench.window_decay(outputs)[0] == pytest.approx(0.972)
+    linear = [decaying(0.972, 2.6), decaying(0.972, 21.0), decaying(0.972, -17.0)]
+    shifted = [[value - 0.3 * 0.972 ** cycle for cycle, value in enumerate(curve)] for curve in linear]
+    assert model_bench.window_decay(shifted)[0] == pytest.approx(0.972)
 
 
 @pytest.mark.parametrize("outputs", [[1.0] * 16, list(range(15)), [float(2 ** cycle) for cycle in range(16)]])
 def test_window_decay_refuses_a_flat_short_or_growing_curve(outputs):
     with pytest.raises(runner.BenchError):
-        model_bench.window_decay(outputs)
+        model_bench.window_decay([decaying(0.97, 20.0), outputs])
 
 
 def test_window_loss_is_the_decay_beyond_finite_gain():
-    values, checks = derive(*figures(0.0, kept=0.97))
-    finite_gain = values.summing_node_ff / (values.ota_gain * values.window_feedback_ff)
-    assert values.window_loss == pytest.approx(1 / 0.97 - 1 - finite_gain)
-    assert readout.Part(values, 0).window_droop() == pytest.approx(1 / 0.97)
+    values, checks = derive(*figures(0.0, kept=0.97, cubic=3e-7))
+    droop = readout.Part(values, 0).window_droop()
+    assert values.window_loss == pytest.approx(1 - 0.97 * droop)
+    assert values.window_loss_cubic == pytest.approx(-3e-7 * droop)
     assert checks["window_kept"] == pytest.approx(0.97)
+    # the model's window then keeps the fitted share: 0.97 of 100 mV and 0.3 mV of its cube
+    part = readout.Part(values.replace(ota_offset_mv=0.0), 0)
+    held = 100.0 * values.window_feedback_ff / 600 * droop
+    assert part.window_output_mv([held, 0.0]) == pytest.approx(0.97 * 100 + 0.3, rel=1e-9)
 
 
 def test_window_difference_in_fF_a_cycle():
