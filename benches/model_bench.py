@@ -249,32 +249,31 @@ def parameters_from_runs(steps_figures, readout_figures, comparator_figures, noi
     so_injection = (window_mv - part.window_output_mv([part.cycle_residual_ff(0, 0)] * cycles)) / per_cycle_mv
     values = values.replace(so_injection_ff=so_injection)
 
-    # Codes 8 and 7 read in the circuit against the held-node steps, on each side. Each side's group
-    # steps take what its two codes read, code 8 for each group of 8 and a third of code 7 for each
-    # small group. Units on side n take charge off, so a reading below the model means larger
-    # steps there, and above it larger steps on side p.
+    # Codes 8 and 7 read in the circuit against the held-node steps. The group steps take what side
+    # n's two codes read, code 8 for each group of 8 and a third of code 7 for each small group, on
+    # both sides alike. Side p's own two codes are read as a check only: a charge that follows the
+    # summing nodes' move grows with the code much as a step error does, and would vanish into each
+    # side's own correction, as the planted replica fault would.
     def error(sign, code, output_mv, signal_ff, values):
         part = readout.Part(values, 0)
         model = part.cycle_residual_ff(*readout.selects(sign, code), mode="readout")
         return (output_mv - vos) / scale - model - signal_ff
 
-    readings = {"n": (0, code8_mv, code7_mv, 1), "p": (1, code8_p_mv, code7_p_mv, -1)}
-    first = {side: (error(sign, 8, eight, direction * CODE8_SIGNAL_FF, values),
-                    error(sign, 7, seven, direction * CODE7_SIGNAL_FF, values))
-             for side, (sign, eight, seven, direction) in readings.items()}
-    changes = {}
-    for side, (sign, _, _, direction) in readings.items():
-        code8_error, code7_error = first[side]
-        extra = [-direction * code7_error / 3] * 3 + [-direction * code8_error] * 3
-        changes[f"steps_{side}_ff"] = [step + more for step, more in zip(getattr(values, f"steps_{side}_ff"), extra)]
-    values = values.replace(**changes)
+    readings = {"n": (0, code8_mv, code7_mv, CODE8_SIGNAL_FF, CODE7_SIGNAL_FF),
+                "p": (1, code8_p_mv, code7_p_mv, -CODE8_SIGNAL_FF, -CODE7_SIGNAL_FF)}
+    first = {side: (error(sign, 8, eight, signal8, values), error(sign, 7, seven, signal7, values))
+             for side, (sign, eight, seven, signal8, signal7) in readings.items()}
+    code8_error, code7_error = first["n"]
+    extra = [-code7_error / 3] * 3 + [-code8_error] * 3
+    values = values.replace(steps_p_ff=[step + more for step, more in zip(values.steps_p_ff, extra)],
+                            steps_n_ff=[step + more for step, more in zip(values.steps_n_ff, extra)])
     checks = {"steps_misfit_p_ff": misfit_p, "steps_misfit_n_ff": misfit_n, "mass_step_mv": mass_step,
               "window_kept": kept, "window_kept_cubic_per_mv2": cubic}
-    for side, (sign, eight, seven, direction) in readings.items():
+    for side, (sign, eight, seven, signal8, signal7) in readings.items():
         suffix = "" if side == "n" else "_p"
         checks[f"code8{suffix}_error_ff"], checks[f"code7{suffix}_error_ff"] = first[side]
-        checks[f"code8{suffix}_error_after_ff"] = error(sign, 8, eight, direction * CODE8_SIGNAL_FF, values)
-        checks[f"code7{suffix}_error_after_ff"] = error(sign, 7, seven, direction * CODE7_SIGNAL_FF, values)
+        checks[f"code8{suffix}_error_after_ff"] = error(sign, 8, eight, signal8, values)
+        checks[f"code7{suffix}_error_after_ff"] = error(sign, 7, seven, signal7, values)
     return values, checks
 
 
@@ -349,7 +348,7 @@ def window_with_retry(name, sign, magnitude, duty, mismatch_ff, header, netlist)
 
 WINDOW_FIGURES = ("readout_next_mv", "readout_code_mv", "movement_next_mv", "movement_code_mv",
                   "movement_window_next_mv", "movement_window_code_mv", "mass_step_mv", "window_output_mv",
-                  "held_drift_mv_per_us", "output_common_mv", "window_decision")
+                  "held_drift_mv_per_us", "output_common_mv")
 
 
 def window_figures(text, name):
@@ -545,7 +544,6 @@ def bench():
         print(f"window_output_{name}_mv = {window['window_output_mv']:.5g}")
         print(f"model_window_output_{name}_mv = {model_mv:.5g}")
         print(f"window_difference_{name}_ff = {window_pairs[-1][1]:.5g}")
-        print(f"window_decision_{name} = {window['window_decision']:.0f}")
         print(f"model_window_decision_{name} = {search.window(part, *setting)}")
         print(f"window_mass_step_{name}_mv = {window['mass_step_mv']:.6g}")
         print(f"window_output_common_{name}_mv = {window['output_common_mv']:.5g}")

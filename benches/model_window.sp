@@ -37,7 +37,7 @@ Xbuf_cal cal cal_source vdd 0 sg13g2_buf_2
 Xbuf_wrst wrst wrst_source vdd 0 sg13g2_buf_2
 Xbuf_hold hold hold_source vdd 0 sg13g2_buf_2
 
-.save v(out_p) v(out_n) v(sense_p) v(sense_n) v(decision) v(mass)
+.save v(out_p) v(out_n) v(sense_p) v(sense_n) v(mass)
 
 .control
 set stop = 32.6e-6
@@ -72,6 +72,8 @@ while cycle < 15
 end
 
 * window: the move of the transfers on each code, the mass step, and the held output
+* The decision is not read: the comparator's first strobe after power-up carries no earlier
+* decision, which its preamplifier's loads would otherwise read back, so it is no sample of a search.
 let move_window_next = 0
 let move_window_code = 0
 let mass_step = 0
@@ -98,8 +100,6 @@ meas tran held_start find output at=32.1u
 meas tran held_end find output at=32.45u
 meas tran held_p find v(out_p) at=32.1u
 meas tran held_n find v(out_n) at=32.1u
-meas tran decision_level find v(decision) at=32.45u
-meas tran supply find v(vdd) at=32.45u
 
 let readout_next_mv = readout_next*1000
 let readout_code_mv = readout_code*1000
@@ -111,10 +111,6 @@ let mass_step_mv = mass_step*1000
 let window_output_mv = held_start*1000
 let held_drift_mv_per_us = (held_end - held_start)*1000/0.35
 let output_common_mv = (held_p + held_n)*500
-let decision_high = 0
-if decision_level > supply/2
-  let decision_high = 1
-end
 echo "readout_next_mv = $&readout_next_mv"
 echo "readout_code_mv = $&readout_code_mv"
 echo "movement_next_mv = $&movement_next_mv"
@@ -125,7 +121,6 @@ echo "mass_step_mv = $&mass_step_mv"
 echo "window_output_mv = $&window_output_mv"
 echo "held_drift_mv_per_us = $&held_drift_mv_per_us"
 echo "output_common_mv = $&output_common_mv"
-echo "window_decision = $&decision_high"
 let step = 0
 while step < 16
   let value = window_steps[step]

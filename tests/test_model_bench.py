@@ -110,10 +110,10 @@ def test_readout_at_code_0_is_the_injection_and_the_move():
     assert readout.Part(values, 0).cycle_residual_ff(0, 0, mode="readout") == pytest.approx(0.1)
 
 
-def test_codes_8_and_7_read_back_into_each_sides_group_steps():
-    # Side n: code 8 reads 0.3 fF below the model and code 7 0.6 fF below, so its groups of 8 grow
-    # by 0.3 fF and its small groups by 0.2 fF. Side p: code 8 reads 0.45 fF above and code 7
-    # 0.3 fF above, so its groups of 8 grow by 0.45 fF and its small groups by 0.1 fF.
+def test_codes_8_and_7_read_back_into_the_group_steps_of_both_sides():
+    # Side n: code 8 reads 0.3 fF below the model and code 7 0.6 fF below, so the groups of 8 grow
+    # by 0.3 fF and the small groups by 0.2 fF on both sides. Side p's readings, 0.45 and 0.3 fF
+    # above, are checks only, and stay off by what side n's correction leaves them.
     values, _ = derive(*figures(0.0))
     part = readout.Part(values.replace(steps_p_ff=GROUPS_FF, steps_n_ff=GROUPS_FF), 0)
     code8 = part.cycle_residual_ff(0, 0b001000, mode="readout") + 75 - 0.3
@@ -124,13 +124,13 @@ def test_codes_8_and_7_read_back_into_each_sides_group_steps():
                                         code8_p_mv=0.5 + 12 * code8_p, code7_p_mv=0.5 + 12 * code7_p))
     assert (checks["code8_error_ff"], checks["code7_error_ff"]) == (pytest.approx(-0.3), pytest.approx(-0.6))
     assert (checks["code8_p_error_ff"], checks["code7_p_error_ff"]) == (pytest.approx(0.45), pytest.approx(0.3))
-    more_n = [0.2] * 3 + [0.3] * 3
-    more_p = [0.1] * 3 + [0.45] * 3
-    assert corrected.steps_n_ff == pytest.approx([step + extra for step, extra in zip(GROUPS_FF, more_n)])
-    assert corrected.steps_p_ff == pytest.approx([step + extra for step, extra in zip(GROUPS_FF, more_p)])
+    more = [0.2] * 3 + [0.3] * 3
+    assert corrected.steps_n_ff == pytest.approx([step + extra for step, extra in zip(GROUPS_FF, more)])
+    assert corrected.steps_p_ff == pytest.approx([step + extra for step, extra in zip(GROUPS_FF, more)])
     # the grown steps lift the common mode a little more, so the read-back is close, not exact
-    for name in ("code8_error_after_ff", "code7_error_after_ff", "code8_p_error_after_ff", "code7_p_error_after_ff"):
-        assert abs(checks[name]) < 0.03
+    assert abs(checks["code8_error_after_ff"]) < 0.03 and abs(checks["code7_error_after_ff"]) < 0.03
+    assert checks["code8_p_error_after_ff"] == pytest.approx(0.15, abs=0.03)
+    assert checks["code7_p_error_after_ff"] == pytest.approx(-0.3, abs=0.03)
 
 
 def test_held_drift_is_leakage_and_leaves_the_readout_charge_whole():
