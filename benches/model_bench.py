@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Command bench model: block runs give the model its parameters at the corner, then the model's
-trims at +200 and -150 fF are held on the whole circuit and the two residuals compared."""
+"""Command bench model: block runs give the model its parameters at the corner, window runs measure
+the summing nodes' move at the codes of a first search, then the model's trims at +200 and -150 fF
+are held on the whole circuit and run through one calibration window on transistors, and the
+larger distance of the readout residuals or the window outputs is the row's figure."""
 
 import math
 import os
