@@ -43,6 +43,8 @@ SELECT_DELAY_US = 0.03
 # duty of the window run that measures the move at the model's first code, so that both codes
 # of the pair carry transfers
 MOVE_DUTY = 8
+# mismatches of the two window runs at code 0 that swing the held output far, for the window's loss
+SWING_FF = (8, -8)
 
 # Spreads of a part for the histogram, from the plan's targets and the kit's cap_cmim matching
 # (1% over the square root of the area in um2, unit 2.39 um square).
@@ -163,10 +165,10 @@ def window_decay(curves_mv):
     return kept, cubic
 
 
-def parameters_from_runs(steps_figures, readout_figures, comparator_figures, noise, parasitics, vref_v,
-                         temperature_c):
+def parameters_from_runs(steps_figures, readout_figures, swing_figures, comparator_figures, noise, parasitics,
+                         vref_v, temperature_c):
     """Model parameters from the block runs' figures, the noise bench's estimate and the array's extracted
-    parasitics."""
+    parasitics. swing_figures holds the figures of the window runs at code 0 with the SWING_FF mismatches."""
     ceq_p = runner.require(steps_figures, [f"ceq_p{code}_ff" for code in range(CODES)], "steps")
     ceq_n = runner.require(steps_figures, [f"ceq_n{code}_ff" for code in range(CODES)], "steps")
     (mass_step,) = runner.require(steps_figures, ["mass_step_mv"], "steps")
@@ -179,9 +181,10 @@ def parameters_from_runs(steps_figures, readout_figures, comparator_figures, noi
              "movement_code8_mv", "code7_output_mv", "code8_p_output_mv", "code7_p_output_mv"]
     vos, charge_mv, scale, gain, move_readout, move_window, window_mv, drift, code8_mv, move_code8, code7_mv, \
         code8_p_mv, code7_p_mv = runner.require(readout_figures, names, "readout")
-    window_names = [[f"window_step{cycle}_mv" for cycle in range(readout.WINDOW_CYCLES)]]
-    window_names += [[f"window{window}_step{cycle}_mv" for cycle in range(readout.WINDOW_CYCLES)] for window in (1, 2)]
-    window_curves = [runner.require(readout_figures, names, "readout") for names in window_names]
+    window_names = [f"window_step{cycle}_mv" for cycle in range(readout.WINDOW_CYCLES)]
+    window_curves = [runner.require(readout_figures, window_names, "readout")]
+    window_curves += [runner.require(figures, window_names, f"swing_{label(mismatch)}")
+                      for mismatch, figures in zip(SWING_FF, swing_figures)]
     (comparator_offset,) = runner.require(comparator_figures, ["comparator_offset_mv"], "comparator")
     if not scale > 0:
         raise BenchError(f"scale factor {scale} is not positive")
@@ -234,7 +237,7 @@ def parameters_from_runs(steps_figures, readout_figures, comparator_figures, noi
 
     # The window's output after each transfer falls short of a straight line by much more than
     # finite gain explains (2.8% a cycle at typical against 0.25%), so the rest is the window's own
-    # loss, read from the curves of three windows at code 0.
+    # loss, read from the curves of three windows at code 0, without mismatch and with +/-8 fF.
     kept, cubic = window_decay(window_curves)
     droop = readout.Part(values, 0).window_droop()
     values = values.replace(window_loss=1 - kept * droop, window_loss_cubic=-cubic * droop)
@@ -312,6 +315,8 @@ def block_decks(header, netlist, work):
                                netlist),
              runner.with_retry("block_steps", body, {}, {}, [], header, netlist),
              runner.with_retry("block_readout", ROOT / "benches" / "model_readout.sp", {}, {}, [], header, netlist)]
+    decks += [window_with_retry(f"swing_{label(mismatch)}", 0, 0, 0, mismatch, header, netlist)
+              for mismatch in SWING_FF]
     return [first for first, _ in decks], [again for _, again in decks]
 
 
@@ -454,13 +459,14 @@ def bench():
     for (name, _), text in zip(decks, logs):
         if name != "block_noise":
             blocks += cost.parse(text)
-    comparator_figures, _, steps_figures, readout_figures = (runner.parse_figures(text) for text in logs)
+    comparator_figures, _, steps_figures, readout_figures, *swing_figures = \
+        (runner.parse_figures(text) for text in logs)
     noise = noise_estimate.estimate(noise_estimate.read_spectra(work / "noise_phase1.txt"),
                                     noise_estimate.read_spectra(work / "noise_phase2.txt"),
                                     noise_estimate.read_scale(work / "noise_scale.txt"))
     parasitics = array_parasitics(expanded(netlist))
-    first, checks = parameters_from_runs(steps_figures, readout_figures, comparator_figures, noise, parasitics,
-                                         vref_v, temperature_c)
+    first, checks = parameters_from_runs(steps_figures, readout_figures, swing_figures, comparator_figures, noise,
+                                         parasitics, vref_v, temperature_c)
 
     # The line through codes 0 and 8 misses the move at the codes that trim, so a window run at
     # each code of the first search measures it there on its own side.

@@ -30,24 +30,20 @@ Xbuf_n5 sel_n5 code_low vdd 0 sg13g2_buf_2
 * readout in cycles 6 to 9, the 30 fF step read in cycles 11 to 14 and taken off in cycle 15
 * Code 8 on side n from cycle 33 moves the summing nodes' common mode, and code 7 from cycle 39
 * reads the three small groups in the circuit; the signal keeps the output near zero. Side p
-* follows with code 8 from cycle 45 and code 7 from cycle 51. Two more windows at code 0 with
-* signals of +8 and -8 fF, from cycles 57 and 75, swing the held output far enough to show how
-* the window's loss grows with it.
+* follows with code 8 from cycle 45 and code 7 from cycle 51.
 Vsignal signal_ff 0 pwl(0 0 10.1u 0 10.11u 30 15.1u 30 15.11u 0 33.1u 0 33.11u 75 39.1u 75 39.11u 65
-+ 45.1u 65 45.11u -75 51.1u -75 51.11u -65 57.1u -65 57.11u 8 75.1u 8 75.11u -8)
++ 45.1u 65 45.11u -75 51.1u -75 51.11u -65)
 Vcode_n3 code_n3 0 pwl(0 0 33.03u 0 33.032u {vdd} 39.03u {vdd} 39.032u 0)
 Vcode_small code_small 0 pwl(0 0 39.03u 0 39.032u {vdd} 45.03u {vdd} 45.032u 0)
 Vcode_p3 code_p3 0 pwl(0 0 45.03u 0 45.032u {vdd} 51.03u {vdd} 51.032u 0)
-Vcode_p_small code_p_small 0 pwl(0 0 51.03u 0 51.032u {vdd} 57.03u {vdd} 57.032u 0)
+Vcode_p_small code_p_small 0 pwl(0 0 51.03u 0 51.032u {vdd})
 
 * window: reset cycle 15, transfers in cycles 16 to 31, decision cycle 32
 * The controls move 30 ns into phase 1, about where lclk moves them in the circuit, and hold is
 * raised one cycle ahead of the decision cycle as trim_ctrl raises it.
-Vcal cal_source 0 pwl(0 0 15.03u 0 15.032u {vdd} 33.03u {vdd} 33.032u 0 57.03u 0 57.032u {vdd})
-Vwrst wrst_source 0 pwl(0 0 15.03u 0 15.032u {vdd} 16.03u {vdd} 16.032u 0 57.03u 0 57.032u {vdd} 58.03u {vdd}
-+ 58.032u 0 75.03u 0 75.032u {vdd} 76.03u {vdd} 76.032u 0)
-Vhold hold_source 0 pwl(0 0 31.03u 0 31.032u {vdd} 32.03u {vdd} 32.032u 0 73.03u 0 73.032u {vdd} 74.03u {vdd}
-+ 74.032u 0 91.03u 0 91.032u {vdd} 92.03u {vdd} 92.032u 0)
+Vcal cal_source 0 pwl(0 0 15.03u 0 15.032u {vdd} 33.03u {vdd} 33.032u 0)
+Vwrst wrst_source 0 pwl(0 0 15.03u 0 15.032u {vdd} 16.03u {vdd} 16.032u 0)
+Vhold hold_source 0 pwl(0 0 31.03u 0 31.032u {vdd} 32.03u {vdd} 32.032u 0)
 Xbuf_cal cal cal_source vdd 0 sg13g2_buf_2
 Xbuf_wrst wrst wrst_source vdd 0 sg13g2_buf_2
 Xbuf_hold hold hold_source vdd 0 sg13g2_buf_2
@@ -55,7 +51,7 @@ Xbuf_hold hold hold_source vdd 0 sg13g2_buf_2
 .save v(out_p) v(out_n) v(sense_p) v(sense_n) v(decision)
 
 .control
-set stop = 92.6e-6
+set stop = 57e-6
 .include $ROOT/benches/transient.inc
 let input = v(sense_p) - v(sense_n)
 let common = (v(sense_p) + v(sense_n))/2
@@ -197,20 +193,6 @@ while step < 16
   let value = window_steps[step]
   echo "window_step{$&step}_mv = $&value"
   let step = step + 1
-end
-
-* output after each transfer of the two windows with the signal
-let window = 1
-while window < 3
-  let step = 0
-  while step < 16
-    let t2 = (40 + 18*window + step + 1)*1u - 15n
-    meas tran sample find output at=$&t2
-    let value = sample*1000
-    echo "window{$&window}_step{$&step}_mv = $&value"
-    let step = step + 1
-  end
-  let window = window + 1
 end
 .endc
 .end

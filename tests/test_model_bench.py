@@ -70,9 +70,10 @@ def figures(window_mv, drift=0.0, charge_mv=1.2, vos=0.5, scale=12.0, code8_mv=0
              "window_output_mv": window_mv, "held_drift_mv_per_us": drift, "code8_output_mv": code8_mv,
              "movement_code8_mv": move_code8, "code7_output_mv": code7_mv, "code8_p_output_mv": code8_p_mv,
              "code7_p_output_mv": code7_p_mv, "movement_code8_p_mv": move_code8}
-    for name, added in (("window", 2.0), ("window1", 21.0), ("window2", -17.0)):
-        block.update({f"{name}_step{cycle}_mv": value for cycle, value in enumerate(decaying(kept, added, cubic))})
-    return steps, block, {"comparator_offset_mv": 2.0}, NOISE, PARASITICS
+    block.update({f"window_step{cycle}_mv": value for cycle, value in enumerate(decaying(kept, 2.0, cubic))})
+    swings = [{f"window_step{cycle}_mv": value for cycle, value in enumerate(decaying(kept, added, cubic))}
+              for added in (21.0, -17.0)]
+    return steps, block, swings, {"comparator_offset_mv": 2.0}, NOISE, PARASITICS
 
 
 NOISE = {"cds_band_ff": 0.03, "phase1_sampled_ff": 0.012, "phase2_sampled_ff": 0.016}
@@ -85,9 +86,9 @@ def derive(*runs):
 def test_s_o_charge_from_a_window_by_hand():
     # No move at code 0 and a gain of 1e9: 16 cycles of 0.1 fF (S_u) and 0.25 fF (S_o) on
     # 250 fF give 16 x 0.35 x 600 / 250 = 13.44 mV, and the OTA offset adds its 0.5 mV.
-    steps, block, comparator, noise, parasitics = figures(13.94, move_code8=10.0, kept=1.0)
+    steps, block, swings, comparator, noise, parasitics = figures(13.94, move_code8=10.0, kept=1.0)
     block.update(movement_readout_mv=0.0, movement_window_mv=0.0, ota_gain=1e9)
-    values, _ = derive(steps, block, comparator, noise, parasitics)
+    values, _ = derive(steps, block, swings, comparator, noise, parasitics)
     assert values.window_feedback_ff == pytest.approx(250, abs=1e-4)
     assert values.su_injection_ff == pytest.approx(0.1)
     assert values.so_injection_ff == pytest.approx(0.25, abs=1e-5)
@@ -143,10 +144,10 @@ def test_held_drift_is_leakage_and_leaves_the_readout_charge_whole():
 @pytest.mark.parametrize("name, value", [("scale_factor_mv_per_ff", 0.0), ("scale_factor_mv_per_ff", -11.0),
                                          ("ota_gain", 3.0)])
 def test_implausible_block_figures_fail(name, value):
-    steps, block, comparator, noise, parasitics = figures(0.0)
+    steps, block, swings, comparator, noise, parasitics = figures(0.0)
     block[name] = value
     with pytest.raises(runner.BenchError):
-        derive(steps, block, comparator, noise, parasitics)
+        derive(steps, block, swings, comparator, noise, parasitics)
 
 
 def test_common_mode_that_falls_with_code_8_fails():
@@ -155,10 +156,10 @@ def test_common_mode_that_falls_with_code_8_fails():
 
 
 def test_missing_block_figure_fails():
-    steps, block, comparator, noise, parasitics = figures(0.0)
+    steps, block, swings, comparator, noise, parasitics = figures(0.0)
     del block["window_output_mv"]
     with pytest.raises(runner.BenchError, match="window_output_mv"):
-        derive(steps, block, comparator, noise, parasitics)
+        derive(steps, block, swings, comparator, noise, parasitics)
 
 
 ARRAY = """* cal_array, extracted
