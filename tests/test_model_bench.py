@@ -317,3 +317,10 @@ def test_noise_parameters_from_the_estimate():
 def test_noise_without_a_wideband_part_fails():
     with pytest.raises(runner.BenchError):
         model_bench.noise_parameters(dict(NOISE, phase1_sampled_ff=0.0, phase2_sampled_ff=0.0), 2300.0, 27, 0.6)
+
+
+def test_missing_swing_window_figure_fails():
+    steps, block, swings, comparator, noise, parasitics = figures(0.0)
+    del swings[1]["window_step7_mv"]
+    with pytest.raises(runner.BenchError, match="swing_m8: no figure window_step7_mv"):
+        derive(steps, block, swings, comparator, noise, parasitics)
