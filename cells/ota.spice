@@ -13,12 +13,14 @@ XNC vbnc vbnc vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 
 * input pair, own well on the tail
 XP0 tail vbp vdd vdd sg13_lv_pmos w=192u l=2u ng=16 as=40.08p ad=36.48p ps=222.7u pd=198.1u  $ 60 uA, VSD about 0.15 V at slow and cold
-* From the gm/ID tables at 30 uA and L = 1 um: gm/ID 16.7 typical, 18.9 slow_cold, so gm is 0.50 and
-* 0.57 mS, above the 0.48 mS that 110 MHz into 0.7 pF needs at a feedback factor of 0.021.
+* Settling in phase 2 is a single main-pole exponential, so it goes with the pair's gm. Fast and hot
+* the 80/1 um pair had 0.44 mS and left 1.59% at 400 ns. At the same 30 uA and the same gate area,
+* 160/0.5 um sits deeper in weak inversion: the gm/ID tables give 23.7 typical, 29.1 slow_cold and
+* 20.5 fast_hot (16.3, 19.1 and 14.6 at L = 1 um), so gm is 0.61 mS fast and hot for no extra current.
 * Offset: the kit's 2.2 mV um over sqrt(80 um2) gives 0.35 mV for the pair. With the sinks (0.50 mV
 * at the input) and the top sources (0.15 mV) sigma is about 0.65 mV, inside the 1.5 mV target.
-XP1 foldn inp tail tail sg13_lv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ weak inversion
-XP2 foldp inn tail tail sg13_lv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+XP1 foldn inp tail tail sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u  $ gm for settling fast and hot, area kept
+XP2 foldp inn tail tail sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
 
 * folding sinks, all of the current steered by the CMFB
 XN1 foldn cmc vss vss sg13_lv_nmos w=40u l=4u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  $ about 58 uA, large area for offset (3.9 mV um, gm 0.58 mS), fingers as in XRS
@@ -28,7 +30,7 @@ XN2 foldp cmc vss vss sg13_lv_nmos w=40u l=4u ng=8 as=9.1p ad=7.6p ps=53.64u pd=
 * Its input device sits at vcm and its sink at the folding node voltage, so the output common mode lands on vcm
 * at every corner instead of following the mismatch between the bias mirrors.
 XRT rtail vbp vdd vdd sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ one finger of XP0, an eighth of one side's share
-XR1 rsink vcm rtail rtail sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ one finger of XP1
+XR1 rsink vcm rtail rtail sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ two fingers of XP1, at the pair's current density
 XR3 rtop vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ one finger of XP3
 XR5 cmref vbpc rtop vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XRSC cmref vbnc rsink vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ density of XNBC, so rsink sits at nref
@@ -48,15 +50,15 @@ XP4 topp vbp vdd vdd sg13_lv_pmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u 
 XAT1 atn vbp vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ 6 uA
 XA1 adn nref atn atn sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ its sources must sit well above gbn, 0.5 V slow and cold
 XA2 gbn foldn atn atn sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XA3 asn adn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XA4 aon adn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XA3 asn adn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ L = 1 um, so the mirror pole at adn sits above the booster crossover
+XA4 aon adn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XA3C adn vbnc asn vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ cascoded load, the booster needs a gain near 40
 XA4C gbn vbnc aon vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XAT2 atp vbp vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XA5 adp nref atp atp sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XA6 gbp foldp atp atp sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XA7 asp adp vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XA8 aop adp vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XA7 asp adp vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XA8 aop adp vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XA7C adp vbnc asp vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XA8C gbp vbnc aop vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
