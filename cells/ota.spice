@@ -12,7 +12,7 @@ XPB2 vbnc vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=2 as=10.88p ad=6.08p ps=65.36u 
 XNC vbnc vbnc vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sets nref, the sink VDS
 
 * input pair, own well on the tail
-XP0 tail vbp vdd vdd sg13_lv_pmos w=192u l=2u ng=16 as=40.08p ad=36.48p ps=222.7u pd=198.1u  $ 60 uA, VSD about 0.15 V at slow and cold
+XP0 tail vbp vdd vdd sg13_lv_pmos w=192u l=2u ng=16 as=40.08p ad=36.48p ps=222.7u pd=198.1u  $ 60 uA, VSD about 0.17 V at slow and cold
 * Settling in phase 2 is a single main-pole exponential, so it goes with the pair's gm. Fast and hot
 * the 80/1 um pair had 0.44 mS and left 1.59% at 400 ns. At the same 30 uA and the same gate area,
 * 160/0.5 um sits deeper in weak inversion: the gm/ID tables give 23.7 typical, 29.1 slow_cold and
