@@ -194,12 +194,30 @@ Noise estimate per sample
    slow_cold and 0.063 fF at fast_hot, led by the phase-1 sample.
 
 Settling with the whole summing node
-   With the stators on the OTA inputs each summing node carries about 2.3 pF, and the readout's
-   closed-loop time constant is 72 ns at typical (0.47% at 400 ns against 0.5%). The row is set
-   at slow_cold, where the colder input pair has more gm/ID, and reads 0.15% there. At fast_hot
-   the pair has the least gm (0.44 mS from the gm/ID tables) and ``readout`` reads 1.54%, so
-   settling has no margin outside the corner that the specification names. It is open: more
-   tail current (the supply current is 225 uA at fast_hot against 400 uA) would buy it.
+   With the stators on the OTA inputs each summing node carries about 2.3 pF. Phase 2 settles
+   as one exponential (the error falls 2.8 times every 100 ns and the inputs differ by 5.5 mV at
+   most, so the pair does not slew), so settling at 400 ns follows the input pair's gm. With the
+   80/1 um pair at 30 uA the time constant was 97 ns fast and hot, where the pair has the least
+   gm/ID, and ``readout`` read 1.59% there and 0.69% at typical against 0.5%. The row is set at
+   slow_cold, so it gated none of this. The pair is now 160/0.5 um at the same current and gate
+   area, deeper in weak inversion, with gm/ID 20.5 in place of 14.6 fast and hot (0.61 mS
+   against 0.44 mS). More tail current bought less on a short copy of phase 2 fast and hot:
+   0.17% with a 90 uA tail against 0.18% at 60 uA. ``readout`` now reads 0.032% at typical,
+   0.019% at slow_cold and 0.155% at fast_hot with 211.5 uA of supply current at typical, and
+   0.032, 0.145, 0.195 and 0.074% at the crossings slow_cold_bcs, fast_hot_low, fast_cold_high
+   and fast_hot_wcs (``signoff sim`` of ``readout`` at commit 343ee0b, schematic cells with the
+   extracted array). At fast_cold_high the figure comes from a slow drift after the exponential
+   has settled, which follows the output common mode through the stretched phase 2. The own row
+   ``settling_every_corner`` holds typical and fast_hot to the same 0.5%.
+
+Booster margin in phase 1 with the faster pair
+   The stronger pair raised the phase-1 unity-gain crossover from 26 to 42 MHz at slow_cold, and
+   the boosters' phase-1 margin fell from 48.0 to 42.8 degrees. The booster's NMOS mirror at
+   4/2 um put its pole at ``adn`` near the boosters' 60 to 77 MHz crossover. At 2/1 um the
+   booster margin is 50.0 to 51.0 degrees with two mismatch samples at the three corners
+   (``signoff sim`` of ``loop`` at commit f13776a). More booster current (a 30/2 um tail) made
+   it worse, 41.9 degrees, and a 1/0.5 um mirror failed the loop bench's own operating-point
+   check.
 
 Whole-circuit transient settings
    Each setting was tried on the whole trim at typical with +200 fF (234 us), or until it
@@ -407,10 +425,40 @@ Decision cycle guarded twice
    through the decision cycle both by the averaging count and by the select registers, so the
    bench's decision-cycle check fails only when both guards are removed.
 
+Load and start in a decision cycle
+   A ``load`` or a rising ``start`` on the ``lclk`` edge that starts a decision cycle took effect
+   at once. With a sign decision of 1 and a load of code 5 in cycle 16 of window 1, ``sel_n``
+   went from 011000 to 000110 and ``cal`` fell after the phase generator had already skipped
+   phase 1. ``trim_ctrl`` now keeps such a request, with its code and duty, and acts on it at
+   the next edge, which falls in an ordinary phase 1. In an Icarus comparison over 200000
+   random cycles (not committed), none with a load or start on such an edge, the outputs matched
+   the previous logic's on every cycle, while with requests allowed on those edges 1822 cycles
+   differed. The logic bench now gives the comparator's decision only from its strobe on,
+   unknown before the first strobe, and drives ``load`` and ``start`` during a search, three of
+   each on the edge that starts a decision cycle. On the previous logic it fails 78 checks.
+   At commit 34260f6 the flow routes with no violation, 4.435 ns of setup slack and 0.094 ns of
+   hold slack (``signoff sim`` of ``flow``).
+
+Logic mutants
+   Two planted faults guard the logic bench beside the range fault: the decision sampled on
+   the edge that raises ``hold``, before the strobe (6 failures), and a ``load`` ignored while a
+   search runs (32). Hand-made mutants run through the bench at commit c553722, each on a copy:
+   a start ignored mid-search, a start or load dropped or acted on at once on the edge that
+   starts a decision cycle, a held load read one edge late, the dither count off by one, the
+   duty compared with ``<=``, the readout count stepping by 2, ``hold`` a cycle early or two
+   cycles long, both decision-cycle guards removed, no guard on the code-31 step (caught by
+   ``fixed_code`` alone), ``wrst`` a cycle late, ``done`` kept on start, the sign inverted, a
+   start level restarting the search, and the out-of-range flag kept on start or on load were
+   all caught. Two are still missed. The waiting flags left out of reset pass, because Icarus
+   takes an unknown ``if`` condition as false, although in silicon a random flag could load
+   garbage on the first edge after reset. Which of ``load`` and ``start`` wins on one edge is
+   not set by the plan, and no test covers it. Taking ``hold`` from the registered ``cal`` and
+   removing only one of the two decision-cycle guards behave exactly like the design.
+
 Curves and the readout's exit code
    ``make curves`` takes its corner header from the startup bench, because ``signoff sim``
    exits 1 when a row is missed at a corner that the row does not name, and the readout bench
-   at typical reads 0.69% settling. ngspice resolves an ``.include`` from the folder it runs in,
+   at typical read 0.69% settling before the input pair was resized. ngspice resolves an ``.include`` from the folder it runs in,
    not the deck's, so the curve decks include their header and cells by absolute path.
 
 Cost and robustness of the whole-circuit runs

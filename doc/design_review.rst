@@ -184,14 +184,22 @@ name a part that is still on ``signoff/pending``.
      - ``readout`` settling is 1.59% at fast_hot and 1.73% fast and hot at 1.08 V against 0.5%;
        the locked row sits at slow_cold.
      - medium
-     - More OTA current, and an own row at typical and fast_hot.
-     - Not built yet (own key ``settling_beyond_slow_cold`` in ``signoff/pending``).
+     - Phase 2 settles as one exponential set by the input pair's gm. The pair is 160/0.5 um in
+       place of 80/1 um, at the same current and gate area, so its gm/ID fast and hot rises
+       from 14.6 to 20.5; the booster mirrors are 2/1 um to keep their phase-1 margin.
+     - Own row ``settling_every_corner`` at typical and fast_hot (``readout``), the locked row at
+       slow_cold, and ``readout`` at the four crossings in ``doc/crossings.rst``.
    * - F19
      - ``load`` or ``start`` on the edge that starts a decision cycle moves the select lines
        while the integrator holds.
      - low
-     - ``load`` and ``start`` take effect outside a decision cycle.
-     - Not built yet.
+     - A ``load`` or ``start`` on that edge waits, with its code and duty, for the next edge.
+       The logic bench had held ``decision`` for the whole window; it now gives the decision
+       from the strobe on. (A decision sampled on the edge before the strobe was caught before
+       too, since that edge read the previous window's decision.)
+     - The logic bench's tests ``load_mid_search`` and ``start_mid_search``, with the planted
+       faults ``trim_ctrl_load_ignored_in_search.patch`` and
+       ``trim_ctrl_decision_before_strobe.patch`` on ``logic_bench``.
    * - F20
      - The trim at typical, +200 fF, with the transient tolerance at 7 ended on code 13 with
        165 fF left.
