@@ -130,13 +130,17 @@ injection term moves and the row fails.
 (`benches/logic_bench.py`) runs cocotb tests on Icarus with the model as comparator, on the
 circuit's timing: both signs, every coarse bit set and cleared, the duty search against the
 model's own search, code 31 with `out_of_range` and no wrap, no select change on an edge that
-starts a decision cycle, `load` with its dither, and a reset in the middle of a search. It then
+starts a decision cycle, `load` with its dither, `load` and `start` during a search (also on the
+edge that starts a decision cycle, where they wait one edge), a `start` held high, and a reset in
+the middle of a search. The model comparator's decision is unknown until its first strobe and
+changes only at a strobe, as the comparator's output latch does. It then
 runs an Icarus reset test that starts with every input unknown and counts any unknown output
 after reset. `flow/flow.py` takes `trim_ctrl` through the stock OpenROAD flow of the ihp-sg13g2
 platform, repairs at the slow and fast corners, and times the routed result in OpenSTA one corner
 at a time with a 5% derate, at a 10 ns constraint on `lclk` (the select lines have more than
-450 ns). The planted logic fault tests the trial code for 31 in the last coarse window, which
-the bench catches.
+450 ns). Three planted logic faults aim at the bench: the trial code for 31 tested in the last
+coarse window, the decision sampled on the edge before the strobe, and a `load` ignored during a
+search.
 
 ## Whole-circuit runs
 
