@@ -49,6 +49,9 @@ trim: build
 # trim fast and hot at 1.08 V; then trims at +/-240 fF at the two named corners. A bench that
 # fails stays in the record as a failure.
 CROSSINGS := slow_cold_bcs fast_hot_low fast_cold_high fast_hot_wcs
+CROSSINGS_NOTE := Corners of runs/crossings.toml, no mismatch. slow_cold_bcs is slow transistors, cold, \
+  1.08 V with bcs passives; fast_hot_low is fast, hot, 1.08 V; fast_cold_high is fast, cold, 1.32 V; \
+  fast_hot_wcs is fast, hot, 1.32 V with wcs passives.
 RUN_NOTE_OF = Run by make $(1) at commit $(shell git rev-parse --short HEAD) on $(shell date -u +%Y-%m-%d), schematic cells with the extracted array.
 
 crossings: build
@@ -61,7 +64,7 @@ crossings: build
 	signoff sim runs/crossings.toml trim --corner fast_hot_low --samples 0 --at mismatch_ff=200 \
 	  --out build/crossings/trim > build/crossings/trim.txt 2>&1 || echo "signoff sim of the trim ended with $$?"
 	$(PYTHON) scripts/run_table.py $(foreach corner,$(CROSSINGS) trim,--run build/crossings/$(corner)) \
-	  --title "Crossings of the ranges" --note "$(call RUN_NOTE_OF,crossings)" --out doc/crossings.rst
+	  --title "Crossings of the ranges" --note "$(CROSSINGS_NOTE) $(call RUN_NOTE_OF,crossings)" --out doc/crossings.rst
 
 range: build
 	rm -rf build/range
