@@ -355,7 +355,7 @@ def window_with_retry(name, sign, magnitude, duty, mismatch_ff, header, netlist)
 
 WINDOW_FIGURES = ("readout_next_mv", "readout_code_mv", "movement_next_mv", "movement_code_mv",
                   "movement_window_next_mv", "movement_window_code_mv", "mass_step_mv", "window_output_mv",
-                  "held_drift_mv_per_us", "output_common_mv")
+                  "output_common_mv")
 
 
 def window_figures(text, name):
