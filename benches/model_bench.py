@@ -335,10 +335,12 @@ def select_sources(sign, magnitude, duty):
     for side_index, side in enumerate("pn"):
         for bit in range(6):
             values = [readout.selects(sign, level)[side_index] >> bit & 1 for level in levels]
-            if len(set(values)) == 1:
-                lines.append(f"Vselect_{side}{bit} select_{side}{bit} 0 {'{vdd}' if values[0] else 0}")
+            if not any(values):
+                lines.append(f"Vselect_{side}{bit} select_{side}{bit} 0 0")
                 continue
-            points = ["0 {vdd}" if values[0] else "0 0"]
+            # a line that starts high follows the supply's ramp, since one held at vdd from the start
+            # stopped a transient at typical in the first microsecond
+            points = ["0 0 1u {vdd}" if values[0] else "0 0"]
             for cycle in range(1, len(values)):
                 if values[cycle] != values[cycle - 1]:
                     t = cycle + SELECT_DELAY_US

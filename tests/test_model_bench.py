@@ -213,11 +213,11 @@ def test_window_levels_follow_trim_ctrl_count():
 def test_select_sources_move_lines_30_ns_into_phase_1():
     lines = {line.split()[0]: line for line in model_bench.select_sources(0, 21, 3)}
     assert lines["Vselect_p0"] == "Vselect_p0 select_p0 0 0"
-    assert lines["Vselect_n2"] == "Vselect_n2 select_n2 0 {vdd}"
+    assert lines["Vselect_n2"] == "Vselect_n2 select_n2 0 pwl(0 0 1u {vdd})"
     # code 22 (n1 n2 n3 n4) to 21 (n0 n2 n3 n4) at cycle 9, 22 for transfers 16 to 18, 21 from 19
     assert lines["Vselect_n0"] == "Vselect_n0 select_n0 0 pwl(0 0 9.03u 0 9.032u {vdd} 16.03u {vdd} 16.032u 0 " \
                                   "19.03u 0 19.032u {vdd})"
-    assert lines["Vselect_n1"].startswith("Vselect_n1 select_n1 0 pwl(0 {vdd} 9.03u {vdd} 9.032u 0")
+    assert lines["Vselect_n1"].startswith("Vselect_n1 select_n1 0 pwl(0 0 1u {vdd} 9.03u {vdd} 9.032u 0")
     swapped = {line.split()[0]: line for line in model_bench.select_sources(1, 21, 3)}
     assert swapped["Vselect_p0"] == lines["Vselect_n0"].replace("_n0", "_p0")
     assert swapped["Vselect_n0"] == "Vselect_n0 select_n0 0 0"
