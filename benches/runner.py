@@ -251,6 +251,10 @@ def run_passes(decks, parallel=PARALLEL):
 # damped trapezoidal rule. Such stops come and go with small numerical changes (see the design
 # notes), every try is a whole run, and Gear has taken every stopped pass through so far.
 RETRY_COMMANDS = ("option method=gear",)
+# A deck that integrates with Gear already gets a tighter charge tolerance on its second try: the
+# model's readout block run at slow_cold stopped at 27.5046 us on Gear twice, and ran through so.
+GEAR_RETRY_COMMANDS = ("option chgtol=5e-15",)
+GEAR_DECK = re.compile(r"^\.options?\b.*\bmethod\s*=\s*gear\b", re.I | re.M)
 STOPPED = re.compile(r"^transient stopped at (\S+)\s*$", re.M)
 
 
@@ -305,9 +309,12 @@ def duty_errors(averages, duties, scale_mv_per_ff):
 
 
 def with_retry(name, body, params, variables, lines, header, netlist):
-    """A pass and its second try with Gear, as (name, deck) pairs."""
-    return ((name, pass_deck(body, params, variables, lines, header, netlist)),
-            (f"{name}_again", pass_deck(body, params, variables, lines, header, netlist, commands=RETRY_COMMANDS)))
+    """A pass and its second try, with Gear or, where the deck has Gear, a tighter charge
+    tolerance, as (name, deck) pairs."""
+    first = pass_deck(body, params, variables, lines, header, netlist)
+    commands = GEAR_RETRY_COMMANDS if GEAR_DECK.search(first) else RETRY_COMMANDS
+    return ((name, first),
+            (f"{name}_again", pass_deck(body, params, variables, lines, header, netlist, commands=commands)))
 
 
 def print_stops(stops):

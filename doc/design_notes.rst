@@ -398,8 +398,52 @@ Agreement fast and hot
    50 ohm feed and its driver, steps by 599.38 to 599.40 mV at fast_hot at every code. The model's
    array is then 0.1% weak, which moves its residual by about +0.2 fF at +200 fF (code 22, units
    on side n) and -0.16 fF at -150 fF, the direction of the gap (+0.56 and -0.29 fF). Dividing by
-   the mass's own step in the block run is the next change; the rest of the gap is not
-   understood. The row stays in ``signoff/pending``.
+   the mass's own step in the block run was the next change. The rest of the gap came from the
+   window path, below.
+
+Window loss
+   The row held the model's code and duty on transistors and compared readout residuals only, so
+   the path that picks the code was never compared. At typical with +200 fF the model's own
+   search ended at +0.61 fF while ``make trim`` ended on code 21, duty 2 at -0.20 fF. Window runs
+   on transistors showed why: a calibration window loses about 2.8% of its held output in every
+   later cycle at typical (2.2 to 2.8% over the corners), ten times what finite gain explains
+   (0.25%), and the loss shrinks a little as the output grows. The model read the transfers of
+   code c + 1, which come first in a window, too strongly, and its search ended a duty step
+   early. It now takes the loss as a share of the held output plus a part in its cube, fitted
+   from three windows at code 0 (no mismatch, +8 and -8 fF); the cube part is held beyond the
+   largest output measured, since it would run away in the saturated coarse windows. The model
+   then ends on code 21, duty 2 at typical, as the transistors do, and the bench runs one window
+   on transistors at the model's final code and duty. Where in the feedback cell the loss
+   arises was not isolated; the channel charge of S_o on the floating feedback node is a
+   candidate that no run has shown.
+
+Moves at the trim codes
+   The model took the summing nodes' common-mode move as a line through codes 0 and 8. The bench
+   now measures the move on transistors at the two codes of the first search on each side and
+   the model uses those. The line was within 0.2 mV there, so it was not the main error, and
+   the whole circuit reads about 0.26 mV more than the block runs fast and hot (18.53 against
+   18.27 mV, model bench at commit 3820bdb).
+
+Read-back of side p
+   Only side n's codes 8 and 7 set the group steps, and side p's are printed as checks (within
+   0.017 fF after side n's correction). A charge that follows the move grows with the code much
+   as a step error does, so each side's own correction would absorb it, and with it a wrong
+   replica such as the planted fault.
+
+Noise terms from the noise deck
+   The OTA noise factor and the flicker term were typed in (1.5 and 0.02 fF). The model bench now
+   runs the noise deck at the corner and takes them from its ``.noise`` runs: a noise factor of
+   1.9 to 2.5 and a flicker term of 0.0015 to 0.0020 fF over the three corners.
+
+Agreement after the window loss
+   With the window loss, the moves and the mass's own step, the row reads 0.178 fF at typical
+   (commit da63e7d) and 0.492 fF at fast_hot (commit 3820bdb, with the resized input pair;
+   0.477 fF before it), the window part 0.006 and 0.304 fF. Fast and hot both the readout and
+   the window miss by a charge that follows the summing nodes' capacitance imbalance and grows
+   with the code: -0.28 and -0.45 fF at codes 22 and 23 on side n, +0.20 and +0.30 fF at codes 17
+   and 18 on side p, against about 0.1 fF at typical. Its cause is not found; the common-mode
+   kick of the mass step settling incompletely is a guess that no run has tested. The planted
+   replica fault reads 2.38 fF at typical (a copy at commit 17e2886).
 
 Scale factor of a held dithered code
    ``codes_pair.sp`` takes the scale factor from four cycles after the 30 fF step against the

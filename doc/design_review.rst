@@ -166,20 +166,28 @@ name a part that is still on ``signoff/pending``.
        in a window and S_o's charge never meet a transistor figure.
      - high
      - The model bench also runs one calibration window at the model's final code and duty and
-       compares its output with the model's.
-     - Not built yet (``signoff/pending``).
+       compares its output with the model's. The window runs showed a loss of about 2.8% of the
+       held output a cycle that the model lacked; the model now takes it from three windows at
+       code 0, and its own search ends where the transistors' does at typical.
+     - ``model_agreement`` (the larger of the readout and window differences) at the three
+       corners; ``make model-trims`` (``doc/model_trims.rst``) puts the model's search beside
+       nominal transistor trims.
    * - F16
      - The model takes the summing nodes' common-mode move as a line through codes 0 and 8, which
        fast and hot says nothing about the trim codes 17 to 22 (0.33 fF at code 22).
      - high
-     - Block runs measure the move at the trim codes on each side.
-     - Not built yet (``model_agreement`` at fast_hot in ``signoff/pending``).
+     - Window runs measure the move at the trim codes on each side, and the held runs print it
+       beside the model's. The line was within 0.2 mV there; most of the gap was the window
+       loss of F15, and the mass's own step is taken from the block run.
+     - ``model_agreement`` at fast_hot, with the planted replica fault.
    * - F17
      - The model's flicker and OTA noise terms are typed-in constants, and several model tests
        cannot fail for a model error.
      - medium
-     - Noise terms from the ``noise`` bench at the corner, and tests with known answers.
-     - Not built yet.
+     - Noise terms from the noise deck's ``.noise`` runs at the corner, and tests with known
+       answers.
+     - ``tests/test_model.py``: a dropped kT/C or flicker draw, a doubled droop and finite gain
+       taken out of C_f each fail a test.
    * - F18
      - ``readout`` settling is 1.59% at fast_hot and 1.73% fast and hot at 1.08 V against 0.5%;
        the locked row sits at slow_cold.

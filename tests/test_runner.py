@@ -314,6 +314,22 @@ def test_second_try_decks_keep_the_first_ones_and_change_to_gear(tmp_path):
     assert again[1] == first[1].replace(".control\n", ".control\noption method=gear\n", 1)
 
 
+@pytest.mark.parametrize("option", [".option method=gear", ".OPTIONS reltol=1e-3 method = Gear"])
+def test_second_try_of_a_gear_deck_tightens_the_charge_tolerance(tmp_path, option):
+    body = tmp_path / "body.sp"
+    body.write_text(f"title\n{option}\n.control\ntran 1n 1u\n.endc\n.end\n")
+    first, again = runner.with_retry("block", body, {}, {}, [], "h.spice", "n.spice")
+    assert again[1] == first[1].replace(".control\n", ".control\noption chgtol=5e-15\n", 1)
+    assert "\noption method=gear\n" not in again[1]
+
+
+def test_a_comment_naming_gear_leaves_the_second_try_on_gear(tmp_path):
+    body = tmp_path / "body.sp"
+    body.write_text("title\n* Gear would ring here, method=gear\n.option method=trap\n.control\ntran 1n 1u\n.endc\n")
+    first, again = runner.with_retry("trim", body, {}, {}, [], "h.spice", "n.spice")
+    assert "option method=gear\n" in again[1] and "chgtol" not in again[1]
+
+
 def test_stops_print_each_pass_run_again(capsys):
     runner.print_stops({"a": 55.5041, "b": 72.0})
     lines = capsys.readouterr().out.splitlines()

@@ -116,10 +116,15 @@ windows, switch leakage, the OTA's offset and finite gain, the idle bottom plate
 the summing nodes against their common-mode move), the comparator's offset and noise, and on top
 the same search as `trim_ctrl`. The `model` bench (`benches/model_bench.py`) makes its parameters
 at each corner from short block runs on the same netlists (the extracted array's steps with the
-summing nodes held, a readout and a window at code 0, the comparator's offset by bisection), runs
-the model's search at +200 and -150 fF, and holds the codes found on the whole circuit in
-fixed-code mode. The row `model_agreement` is the larger difference between the model's residual
-and the transistors'. `make histogram` runs the search for 200 parts across +/-240 fF with the
+summing nodes held and the mass's own step, a readout and windows at code 0 with no mismatch and
++/-8 fF for the window's loss, the comparator's offset by bisection, the noise deck's `.noise`
+runs for the OTA noise factor and the flicker term). It runs the model's search at +200 and
+-150 fF, measures the summing nodes' common-mode move on transistors at the codes found, then
+runs one calibration window at the model's final code and duty and holds the codes on the whole
+circuit in fixed-code mode. The row `model_agreement` is the largest of the readout and window
+differences between the model and the transistors, in fF. `make model-trims` puts the model's
+own search beside nominal transistor trims at +200 and -150 fF at the three corners
+(`doc/model_trims.rst`). `make histogram` runs the search for 200 parts across +/-240 fF with the
 typical parameters and their spreads (`doc/figures/residual_histogram.png`). The planted circuit
 fault draws the `sense_n` replica 19.0 um square in place of 19.4 um, which the coarse steps cannot see, so the model's
 injection term moves and the row fails.
@@ -281,7 +286,7 @@ Each command sets up what it needs on a fresh machine:
 | `make datasheet` | rewrites the generated tables of `doc/datasheet.rst` from a sign-off run folder |
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, prints `signoff/pending` and runs
-`signoff run` on each configuration in `signoff/`.
+`signoff run --release` on each configuration in `signoff/`, so that nothing of the specification may be open.
 
 ## Layout of the tree
 
