@@ -558,8 +558,8 @@ and the count of residuals beyond the 1.5 fF limit follows it.
    :alt: histogram of the model's residual offset
 
    Residual offset of the model after trim over 200 mismatch values across +/-240 fF, made by
-   ``make histogram`` at commit d5d3935 (model, with its parameters from the ``model`` bench at
-   typical on the schematic cells and the extracted array).
+   ``model/histogram.py`` from the ``model`` bench run at typical at commit da63e7d (model, with
+   its parameters from block runs on the schematic cells and the extracted array).
 
 .. histogram begin
 
@@ -572,6 +572,13 @@ and the count of residuals beyond the 1.5 fF limit follows it.
    * - 0 of 200
 
 .. histogram end
+
+The model's own search lands where a trim on transistors lands to within the distances in the
+last column below, for a nominal part at +200 and -150 fF at each corner. The record is made by
+``make model-trims`` (``scripts/model_trims.py``), outside CI.
+
+.. include:: model_trims.rst
+   :start-line: 3
 
 Curves
 ------
