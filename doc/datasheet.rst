@@ -574,7 +574,9 @@ and the count of residuals beyond the 1.5 fF limit follows it.
 .. histogram end
 
 The model's own search lands where a trim on transistors lands to within the distances in the
-last column below, for a nominal part at +200 and -150 fF at each corner. The record is made by
+last column below, for a nominal part at +200 and -150 fF at each corner: the same sign and code
+everywhere, at most one duty step apart, and at most 0.56 fF apart in residual (typical, -150 fF,
+where the two searches end a duty step apart). The record is made by
 ``make model-trims`` (``scripts/model_trims.py``), outside CI.
 
 .. include:: model_trims.rst

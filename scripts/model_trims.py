@@ -11,7 +11,8 @@ import runner  # noqa: E402
 
 MISMATCHES_FF = (200, -150)
 TRIM_CASE = re.compile(r"^(?P<corner>.+)_mismatch_ff_(?P<mismatch>[-+0-9.eE]+)$")
-TRIM_FIGURES = ("code_sign", "code_magnitude", "duty", "residual_offset_ff")
+# the trim prints its residual signed and as a magnitude; the record compares signed residuals
+TRIM_FIGURES = ("code_sign", "code_magnitude", "duty", "residual_signed_ff")
 DUTY_STEPS = 16
 
 

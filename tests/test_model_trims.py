@@ -17,7 +17,8 @@ def write(root, bench, case, text):
 
 
 def trim_text(sign, code, duty, residual):
-    return f"code_sign = {sign}\ncode_magnitude = {code}\nduty = {duty}\nresidual_offset_ff = {residual}\n"
+    return (f"code_sign = {sign}\ncode_magnitude = {code}\nduty = {duty}\nresidual_signed_ff = {residual}\n"
+            f"residual_offset_ff = {abs(residual)}\n")
 
 
 def runs(tmp_path, model=MODEL, plus=trim_text(0, 21, 2, -0.2), minus=trim_text(1, 16, 2, -0.1)):
@@ -50,7 +51,7 @@ def test_record_of_a_corner(tmp_path):
 def test_missing_trim_figure_is_a_failure_in_the_record(tmp_path):
     assert model_trims.main(runs(tmp_path, plus="transient stopped at 5e-05\n")) == 0
     text = (tmp_path / "out.rst").read_text()
-    assert "FAILED: no figure code_sign, code_magnitude, duty, residual_offset_ff" in text
+    assert "FAILED: no figure code_sign, code_magnitude, duty, residual_signed_ff" in text
 
 
 def test_trims_not_run_are_named_so(tmp_path):
