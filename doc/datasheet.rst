@@ -592,22 +592,22 @@ Curves
 .. figure:: figures/curve_step.png
    :alt: output step and settling
 
-   Output step and settling at typical (+240 fF, sign 0, code 25, a 30 fF step of 368 mV into the 0.5 pF ADC load), 0.696 % left at 400 ns. The specification sets the settling row at slow_cold. From scripts/curves.py at commit 770a5f1, schematic cells with the extracted cal_array.
+   Output step and settling at typical (+240 fF, sign 0, code 25, a 30 fF step of 370 mV into the 0.5 pF ADC load), 0.0275 % left at 400 ns. The specification sets the settling row at slow_cold, and the own row settling_every_corner holds typical and fast_hot to the same 0.5 %. From scripts/curves.py at commit 8544195, schematic cells with the extracted cal_array.
 
 .. figure:: figures/curve_transfer.png
    :alt: transfer and scale factor against signal
 
-   Differential output at the end of phase 2 against the signal, one level a cycle, and the slope between levels, at typical for the three settings of mismatch and code in the legend. The fit within +/-30 fF gives 11.87, 11.87, 11.87 mV/fF. From scripts/curves.py at commit 770a5f1, schematic cells with the extracted cal_array.
+   Differential output at the end of phase 2 against the signal, one level a cycle, and the slope between levels, at typical for the three settings of mismatch and code in the legend. The fit within +/-30 fF gives 11.95, 11.95, 11.95 mV/fF. From scripts/curves.py at commit 8544195, schematic cells with the extracted cal_array.
 
 .. figure:: figures/curve_steps.png
    :alt: coarse steps against code
 
-   Equivalent capacitance of every coarse step of both signs at typical, slow_cold and fast_hot without mismatch, typical 9.365 to 9.368 fF, slow_cold 10.228 fF, fast_hot 8.416 to 8.585 fF. From scripts/curves.py at commit 770a5f1, the sign-off steps deck with every step printed, schematic switches and excitation with the extracted cal_array.
+   Equivalent capacitance of every coarse step of both signs at typical, slow_cold and fast_hot without mismatch, typical 9.365 to 9.368 fF, slow_cold 10.228 fF, fast_hot 8.416 to 8.585 fF. From scripts/curves.py at commit 8544195, the sign-off steps deck with every step printed, schematic switches and excitation with the extracted cal_array.
 
 .. figure:: figures/curve_duty.png
    :alt: duty transfer between codes c and c + 1
 
-   16-cycle averages of the output, in fF from code c toward c + 1, against the duty of code c + 1, and their distance from the line between the two codes (at most 0.64 aF). From the codes bench of the run through .ci/run at commit d5d3935, schematic cells with the extracted cal_array.
+   16-cycle averages of the output, in fF from code c toward c + 1, against the duty of code c + 1, and their distance from the line between the two codes (at most 0.6 aF). From the codes bench of the run through .ci/run at commit b552088, schematic cells with the extracted cal_array.
 
 .. curves end
 

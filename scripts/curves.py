@@ -437,7 +437,8 @@ def main(argv=None):
             ("curve_step.png", "output step and settling",
              f"Output step and settling at typical ({step_label}, a {SIGNAL_FF} fF step of {step * 1000:.0f} mV "
              f"into the 0.5 pF ADC load), {at_400:.3g} % left at {SETTLING_NS} ns. The specification sets the "
-             f"settling row at slow_cold. From {made}, {view}."),
+             f"settling row at slow_cold, and the own row settling_every_corner holds typical and fast_hot to the "
+             f"same 0.5 %. From {made}, {view}."),
             ("curve_transfer.png", "transfer and scale factor against signal",
              "Differential output at the end of phase 2 against the signal, one level a cycle, and the slope "
              "between levels, at typical for the three settings of mismatch and code in the legend. The fit within "
