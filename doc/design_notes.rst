@@ -575,6 +575,15 @@ A stop at an ordinary clock edge, slow and cold
    now runs Gear, which has taken every stopped pass through so far; the damped trapezoidal rule
    with ``xmu`` 0.3 stopped the trim again at 81.504 us.
 
+   With the resized input pair (run through ``.ci/run`` at commit b552088) slow_cold +200 fF
+   sample 2 ran through on its first try, while slow_cold -150 fF sample 2 stopped at 67.000 us
+   and the ``codes`` pair at c = 15, sign 1, at 45.504 us; both ran through with Gear. The
+   model's readout block run, a Gear deck, stopped at slow_cold at 27.5046 us, 4.6 ns after a
+   clock edge, and stopped again at the same time with Gear. Run alone, the trapezoidal rule and
+   Gear with a charge tolerance of 5e-15 each took it through, and Gear with ``reltol`` 5e-4
+   too; the trapezoidal rule read the offset 0.25 mV away from Gear's. A deck that already
+   integrates with Gear now gets the tighter charge tolerance on its second try.
+
 Logic that never loaded
    ngspice lowercases the path in a d_cosim ``sim_args``, so in a checkout under a folder with
    capitals Icarus could not open the logic, and the trims ran on with dead logic or waited for
