@@ -176,51 +176,52 @@ with the trim rows' mismatch samples).
 ## Results
 
 <!-- results begin -->
-From the last whole run, `signoff run signoff/semicap_trim.toml` in a fresh clone of commit c8335c6 through `.ci/run` with an empty HOME (signoff 1.6c), verdict SIGNOFF OPEN for `semicap_trim`. Each corner's column gives the value there, or its spread over mismatch samples and signals. Every bench simulates the extracted `cal_array` (`build/extracted/cal_array.spice`, from `make layout`) with the schematics of the other cells. The view column gives signoff's own label for that configuration, which is schematic. The noise row is an estimate from `.noise`. Rows that are not met are listed with their reasons in `signoff/pending`.
+From the last whole run, `signoff run signoff/semicap_trim.toml` in a fresh clone of commit b552088 through `.ci/run` with an empty HOME, with the release bars (signoff 1.6c), verdict SIGNOFF PASS for `semicap_trim`. Each corner's column gives the value there, or its spread over mismatch samples and signals. Every bench simulates the extracted `cal_array` (`build/extracted/cal_array.spice`, from `make layout`) with the schematics of the other cells. The view column gives signoff's own label for that configuration, which is schematic. The noise row is an estimate from `.noise`. Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot | View | Status |
 |---|---|---|---|---|---|---|---|
-| Scale factor, differential output per fF of electrode difference | at least 10.2, at most 13.8 | mV/fF | 11.87 | 10.83 | 13 | schematic | met on the schematic |
-| Settling error 400 ns after a 360 mV output step, 0.5 pF ADC load | at most 0.5 | % |  | 0.2482 |  | schematic | met on the schematic |
-| Supply current in readout, from a transient | at most 400 | uA | 211.1 |  |  | schematic | met on the schematic |
-| Loop phase margin, 50 fF feedback, sensor and ADC load | at least 55 | deg | 90.37 | 90.73 | 90.46 | schematic | met on the schematic |
-| Loop phase margin, calibration feedback with the 200 fF capacitor, sensor and ADC load | at least 55 | deg | 85.97 | 82.45 | 86.85 | schematic | met on the schematic |
-| Common-mode feedback loop phase margin | at least 45 | deg | 87.49 | 87.85 | 87.96 | schematic | met on the schematic |
-| Output common-mode error 10 us after the supply ramp, clock running | at most 20 | mV | 10.24 | 15.46 | 15.81 | schematic | met on the schematic |
-| Input-referred noise, 1 Hz to 10 kHz, estimated from .noise | at most 0.2 | fF | 0.06931 | 0.07137 | 0.07051 | schematic | met on the schematic |
+| Scale factor, differential output per fF of electrode difference | at least 10.2, at most 13.8 | mV/fF | 11.94 | 10.88 | 13.14 | schematic | met on the schematic |
+| Settling error 400 ns after a 360 mV output step, 0.5 pF ADC load | at most 0.5 | % |  | 0.01916 |  | schematic | met on the schematic |
+| Supply current in readout, from a transient | at most 400 | uA | 211.5 |  |  | schematic | met on the schematic |
+| Loop phase margin, 50 fF feedback, sensor and ADC load | at least 55 | deg | 90.14 | 90.62 | 90.2 | schematic | met on the schematic |
+| Loop phase margin, calibration feedback with the 200 fF capacitor, sensor and ADC load | at least 55 | deg | 84.15 | 78.33 | 85.59 | schematic | met on the schematic |
+| Common-mode feedback loop phase margin | at least 45 | deg | 87.45 | 87.28 | 87.93 | schematic | met on the schematic |
+| Output common-mode error 10 us after the supply ramp, clock running | at most 20 | mV | 9.796 | 7.738 | 15.65 | schematic | met on the schematic |
+| Input-referred noise, 1 Hz to 10 kHz, estimated from .noise | at most 0.2 | fF | 0.06435 | 0.06635 | 0.06545 | schematic | met on the schematic |
 | Smallest coarse step, equivalent capacitance, with mismatch | at least 7.8 | fF | 9.007 to 9.319 | 9.836 to 10.14 | 8.071 to 8.388 | schematic | met on the schematic |
 | Largest coarse step, equivalent capacitance, with mismatch | at most 11 | fF | 9.456 to 9.852 | 10.33 to 10.76 | 8.572 to 8.889 | schematic | met on the schematic |
-| Fixed code pairs and duties against the computed charge, averaged over 16 cycles | at most 0.25 | fF | 0.0003792 |  |  | schematic | met on the schematic |
-| Residual offset after trim, averaged over 16 cycles, whole circuit with mismatch | at most 1.5 | fF | 0.03937 to 0.1358 | 0.002113 to 0.3328 | 0.1499 to 0.6268 | schematic | met on the schematic |
-| Scale factor for the 30 fF step after trim, whole circuit with mismatch | at least 10.2, at most 13.8 | mV/fF | 11.84 to 11.89 | 10.81 to 10.87 | 12.8 to 12.86 | schematic | met on the schematic |
-| Trimmed offset shift from 27 C to 85 C without re-trim | at most 2 | fF | 0.03042 |  |  | schematic | met on the schematic (stretch) |
-| Model residual offset against the transistors | at most 0.5 | fF | 0.1588 | 0.02528 | 0.5577 | schematic | missed on the schematic |
+| Fixed code pairs and duties against the computed charge, averaged over 16 cycles | at most 0.25 | fF | 0.0005985 |  |  | schematic | met on the schematic |
+| Residual offset after trim, averaged over 16 cycles, whole circuit with mismatch | at most 1.5 | fF | 0.01792 to 0.1544 | 0.02084 to 0.3411 | 0.2802 to 0.6548 | schematic | met on the schematic |
+| Scale factor for the 30 fF step after trim, whole circuit with mismatch | at least 10.2, at most 13.8 | mV/fF | 11.91 to 11.97 | 10.85 to 10.92 | 12.92 to 12.99 | schematic | met on the schematic |
+| Trimmed offset shift from 27 C to 85 C without re-trim | at most 2 | fF | 0.0423 |  |  | schematic | met on the schematic (stretch) |
+| Model residual offset against the transistors | at most 0.5 | fF | 0.1785 | 0.09377 | 0.492 | schematic | met on the schematic |
 | Self-checking bench of the calibration logic around the model, failed checks | at most 0 |  | 0 |  |  | configured | met |
 | Outputs unknown after reset in Icarus | at most 0 |  | 0 |  |  | configured | met |
 | Routing violations of the calibration logic in the kit's OpenROAD flow | at most 0 |  | 0 |  |  | configured | met |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | ns | 4.322 |  |  | configured | met |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | ns | 0.0973 |  |  | configured | met |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | ns | 4.435 |  |  | configured | met |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | ns | 0.0937 |  |  | configured | met |
 | Smaller of the two signs' total equivalent capacitance at code 31, with mismatch | at least 254 | fF | 289.8 to 290.5 | 316.5 to 317.1 | 263.8 to 264.3 | schematic | met on the schematic |
-| Phase margin of the phase-1 unity-gain loop through S_u, sensor and ADC load | at least 45 | deg | 79.48 | 73.93 | 80.11 | schematic | met on the schematic |
-| Smallest phase margin of the two gain-boost loops, phases 1 and 2 frozen, with mismatch | at least 45 | deg | 47.4 to 47.43 | 47.67 to 48.03 | 48.79 to 49 | schematic | met on the schematic |
+| Settling error 400 ns after a 360 mV output step, 0.5 pF ADC load, outside slow_cold | at most 0.5 | % | 0.0321 |  | 0.155 | schematic | met on the schematic |
+| Phase margin of the phase-1 unity-gain loop through S_u, sensor and ADC load | at least 45 | deg | 73.43 | 63.68 | 75.42 | schematic | met on the schematic |
+| Smallest phase margin of the two gain-boost loops, phases 1 and 2 frozen, with mismatch | at least 45 | deg | 50.31 to 50.92 | 50.01 to 50.98 | 50.43 to 50.45 | schematic | met on the schematic |
 | Largest on-resistance of S_o from 0.19 to 0.71 V | at most 10 | kohm |  | 3.613 |  | schematic | met on the schematic |
 | Largest on-resistance of S_u from 0.19 to 0.71 V | at most 5 | kohm |  | 4.259 |  | schematic | met on the schematic |
 <!-- results end -->
 
-That run ended SIGNOFF OPEN: `model_agreement` misses at fast_hot (0.558 fF against 0.5) and
-the planted replica fault, which aims at that row, cannot be judged while it does; both stand in
-`signoff/pending`. The S_u fault and the logic fault were caught, and `cal_array` ended SIGNOFF
-PASS with its LVS fault caught.
+That run ended SIGNOFF PASS on both configurations with the release bars, so nothing of the
+specification is open. The planted faults were all caught: the replica drawn short reads 2.38,
+3.02 and 1.98 fF on `model_agreement` (typical, slow_cold, fast_hot), the long S_u
+PMOS fails `s_u_resistance`, and the three logic faults fail `logic_bench`; `cal_array` caught
+its LVS fault.
 
-All twelve trims ended on the same sign, code and duty as in the run at commit d5d3935, eleven of
-them on their first try: residuals of 0.039 to 0.136 fF at typical, 0.002 to 0.333 fF at
-slow_cold and 0.150 to 0.627 fF at fast_hot. slow_cold +200 fF sample 2 stopped at 72.000 us and
-ran through with Gear (code 19, duty 13, 0.002 fF), and the `codes` pair at c = 3 stopped at
-55.504 us and ran through with Gear; both stops are listed in `signoff/pending`. The model's
-residuals beside the trims are in the datasheet, from the run at commit d5d3935. The
+The twelve trims ended with residuals of 0.018 to 0.154 fF at typical, 0.021 to 0.341 fF at slow_cold and
+0.280 to 0.655 fF at fast_hot. Eleven ran through on their first try; slow_cold -150 fF sample 2
+stopped at 67.000 us and ran through with Gear (code 14, duty 15, -0.021 fF), and the `codes`
+pair at c = 15 stopped at 45.504 us and ran through with Gear; both are listed in
+`signoff/pending`. The model's search beside nominal transistor trims is in the datasheet. The
 noise row is an estimate from two frozen-phase `.noise` runs (`benches/noise_estimate.py`); its
-parts at typical are 0.0017 fF from the OTA spectrum through the sample's transfer, 0.060 fF
-sampled at the end of phase 1 and 0.016 fF at the end of phase 2.
+parts at typical are 0.0016 fF from the OTA spectrum through the sample's transfer, 0.062 fF
+sampled at the end of phase 1 and 0.017 fF at the end of phase 2.
 
 ## CPU time
 
@@ -232,23 +233,23 @@ takes these times from the clock while it analyses, so with every core busy they
 process CPU time.
 
 <!-- cpu begin -->
-From the same run through `.ci/run` at commit c8335c6, 8 jobs on 8 cores with nothing else running. The whole `.ci/run` took 56 minutes of wall time and 374 CPU-minutes (user and system of the whole process tree, from `/usr/bin/time -v`), against the 180 CPU-minutes aimed at, so it would not stay within 120 minutes on 2 cores. The trim of slow_cold +200 fF sample 2 counts both of its tries and the `codes` pair at c = 3 both of its own. The logic bench and the flow run no ngspice.
+From the same run through `.ci/run` at commit b552088, 8 jobs on 8 cores, with `make curves` and the residual histogram sharing two cores for about 10 minutes. The whole `.ci/run` took 97 minutes of wall time and 486 CPU-minutes (user and system of the whole process tree, from `/usr/bin/time -v`), against the 180 CPU-minutes aimed at and the 374 of the run at commit c8335c6, so it would not stay within 120 minutes on 2 cores. The trim of slow_cold -150 fF sample 2 and the `codes` pair at c = 15 count both of their tries. The logic bench and the flow run no ngspice, and the faults check's runs on patched copies are not in the table.
 
 | bench | runs | CPU a run (min) | CPU in all (min) |
 |---|---|---|---|
-| `codes` | 1 | 36.7 | 36.7 |
+| `codes` | 1 | 34.8 | 34.8 |
 | `drift` | 1 | 8.2 | 8.2 |
 | `flow` | 1 | no ngspice run | |
 | `logic` | 1 | no ngspice run | |
-| `loop` | 9 | 0.5 to 0.6 | 4.5 |
-| `model` | 3 | 8.0 to 10.1 | 26.6 |
-| `noise` | 3 | 0.5 to 0.6 | 1.6 |
-| `readout` | 3 | 2.4 to 2.8 | 7.8 |
-| `startup` | 3 | 0.7 to 0.8 | 2.2 |
-| `steps` | 30 | 0.4 to 0.5 | 14.1 |
+| `loop` | 9 | 0.6 to 1.0 | 6.2 |
+| `model` | 3 | 25.1 to 36.0 | 87.8 |
+| `noise` | 3 | 0.6 to 0.8 | 2.0 |
+| `readout` | 3 | 2.6 to 2.9 | 8.3 |
+| `startup` | 3 | 0.6 to 0.9 | 2.3 |
+| `steps` | 30 | 0.4 to 0.6 | 14.5 |
 | `switches` | 1 | 0.0 | 0.0 |
-| `trim` | 12 | 19.7 to 43.6 | 280.2 |
-| all ngspice runs | 66 | | 382.0 |
+| `trim` | 12 | 20.5 to 45.6 | 300.4 |
+| all ngspice runs | 66 | | 464.6 |
 <!-- cpu end -->
 
 ## Tools
