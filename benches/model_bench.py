@@ -26,7 +26,7 @@ MISMATCHES_FF = (200, -150)
 CODE8_SIGNAL_FF = 75
 CODE7_SIGNAL_FF = 65
 PARAMETER_FILE = "model_parameters.toml"
-CODES = 32
+CODES = readout.CODES
 PARALLEL = 2
 
 # Design values that no block run here reads: the feedback ratio of the 200 and 50 fF capacitors,
@@ -366,7 +366,7 @@ def window_figures(text, name):
 
 def line_mv(values, sign, level, mode):
     """The straight-line move of a code, without its side's departure."""
-    part = readout.Part(values.replace(**{name: (0.0,) * readout.CODES for name in model_parameters.CODE_LISTS}), 0)
+    part = readout.Part(values.replace(**{name: (0.0,) * CODES for name in model_parameters.CODE_LISTS}), 0)
     return part.movement_mv(*readout.selects(sign, level), mode)
 
 
@@ -381,7 +381,7 @@ def departures(driven_ff, points):
     if np.any(np.diff(x) <= 0):
         raise BenchError(f"codes {[code for code, _ in known]} do not select more capacitance in turn")
     table = []
-    for code in range(readout.CODES):
+    for code in range(CODES):
         at = driven_ff[code]
         index = int(np.clip(np.searchsorted(x, at) - 1, 0, len(x) - 2))
         share = (at - x[index]) / (x[index + 1] - x[index])
@@ -399,13 +399,13 @@ def with_moves(values, measured):
     changes = {}
     for sign, side in ((1, "p"), (0, "n")):
         steps = values.steps_p_ff if sign else values.steps_n_ff
-        driven = [readout.selected(readout.select_word(code), steps) for code in range(readout.CODES)]
+        driven = [readout.selected(readout.select_word(code), steps) for code in range(CODES)]
         for mode in ("readout", "window"):
             points = [(level, move - line_mv(values, sign, level, mode))
                       for (side_sign, level, side_mode), move in measured.items()
                       if side_sign == sign and side_mode == mode and level != 0]
             name = f"{mode}_move_{side}_mv"
-            changes[name] = departures(driven, points) if points else [0.0] * readout.CODES
+            changes[name] = departures(driven, points) if points else [0.0] * CODES
     return values.replace(**changes)
 
 
@@ -428,13 +428,6 @@ def model_window_mv(part, sign, magnitude, duty):
 def window_difference_ff(values, transistor_mv, model_mv):
     """Window outputs' distance as charge per cycle of the window, in fF."""
     return (transistor_mv - model_mv) * values.window_feedback_ff / (readout.WINDOW_CYCLES * values.vref_v * 1000)
-
-
-def held_with_retry(name, sign, magnitude, duty, mismatch_ff, header, netlist):
-    settings = [(magnitude, duty, 0), (magnitude, duty, runner.SIGNAL_FF)]
-    lines, stop_us = runner.setting_stimulus(settings, sign)
-    return runner.with_retry(name, ROOT / "benches" / "model_held.sp", {"mismatch_ff": mismatch_ff},
-                             runner.setting_variables(settings, stop_us), lines, header, netlist)
 
 
 def model_held_move_mv(part, sign, magnitude, duty):
@@ -508,8 +501,9 @@ def bench():
             decks.append(deck)
             retries.append(again)
     for mismatch, result in zip(MISMATCHES_FF, results):
-        deck, again = held_with_retry(f"held_{label(mismatch)}", result.code_sign, result.magnitude, result.duty,
-                                      mismatch, header, netlist)
+        deck, again = runner.held_with_retry(f"held_{label(mismatch)}", result.code_sign, result.magnitude,
+                                             result.duty, {"mismatch_ff": mismatch}, header, netlist,
+                                             body=ROOT / "benches" / "model_held.sp")
         decks.append(deck)
         retries.append(again)
     final_logs, final_stops = runner.run_with_retry(decks, retries, parallel=PARALLEL)
@@ -559,8 +553,9 @@ def bench():
         print(f"window_output_common_{name}_mv = {window['output_common_mv']:.5g}")
 
     for name in ("scale_mv_per_ff", "ota_gain", "window_loss", "window_loss_cubic", "ota_offset_mv",
-                 "comparator_offset_mv", "su_injection_ff", "so_injection_ff", "leakage_pa", "movement_readout_mv", "movement_window_mv", "movement_per_ff_mv",
-                 "sense_asymmetry_ff", "ota_noise_factor", "flicker_noise_ff"):
+                 "comparator_offset_mv", "su_injection_ff", "so_injection_ff", "leakage_pa", "movement_readout_mv",
+                 "movement_window_mv", "movement_per_ff_mv", "sense_asymmetry_ff", "ota_noise_factor",
+                 "flicker_noise_ff"):
         print(f"parameter_{name} = {getattr(parameters, name):.5g}")
     for side in ("p", "n"):
         for group, step in enumerate(getattr(parameters, f"steps_{side}_ff")):

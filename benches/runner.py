@@ -424,17 +424,21 @@ def held_residual_ff(average_v, scale_mv_per_ff):
     return average_v * 1000 / scale_mv_per_ff
 
 
-def settings_with_retry(name, settings, sign, params, header, netlist):
-    """A pass of benches/codes_pair.sp that puts the settings on the array in turn, and its second try."""
+PAIR_DECK = ROOT / "benches" / "codes_pair.sp"
+
+
+def settings_with_retry(name, settings, sign, params, header, netlist, body=PAIR_DECK):
+    """A pass of benches/codes_pair.sp, or a deck on its measurement, that puts the settings on the
+    array in turn, and its second try."""
     lines, stop_us = setting_stimulus(settings, sign)
     variables = setting_variables(settings, stop_us)
-    return with_retry(name, ROOT / "benches" / "codes_pair.sp", params, variables, lines, header, netlist)
+    return with_retry(name, body, params, variables, lines, header, netlist)
 
 
-def held_with_retry(name, sign, magnitude, duty, params, header, netlist):
+def held_with_retry(name, sign, magnitude, duty, params, header, netlist, body=PAIR_DECK):
     """A pass that holds a sign, code and duty in fixed-code mode, then steps the signal, and its second try."""
     settings = [(magnitude, duty, 0), (magnitude, duty, SIGNAL_FF)]
-    return settings_with_retry(name, settings, sign, params, header, netlist)
+    return settings_with_retry(name, settings, sign, params, header, netlist, body)
 
 
 def bracket(mismatch_ff, unit_ff=UNIT_FF):

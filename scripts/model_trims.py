@@ -49,14 +49,19 @@ def setting(found, names):
     return (int(sign), int(code), int(duty), residual), []
 
 
+def case_folders(run, bench):
+    """The case folders of one bench in a signoff sim --out folder; none is an error."""
+    spec = Path(run) / "spec" / bench
+    folders = sorted(path for path in spec.glob("*") if path.is_dir()) if spec.is_dir() else []
+    if not folders:
+        raise RecordError(f"{run} holds no {bench} run")
+    return folders
+
+
 def model_cases(run):
     """{(corner, mismatch): (setting or None, failure)} of one model bench run folder."""
-    spec = Path(run) / "spec" / "model"
-    corners = sorted(path for path in spec.glob("*") if path.is_dir()) if spec.is_dir() else []
-    if not corners:
-        raise RecordError(f"{run} holds no model bench run")
     cases = {}
-    for folder in corners:
+    for folder in case_folders(run, "model"):
         found = figures(log_text(folder), folder)
         for mismatch in MISMATCHES_FF:
             name = label(mismatch)
@@ -68,12 +73,8 @@ def model_cases(run):
 
 def trim_cases(run):
     """{(corner, mismatch): (setting or None, failure)} of one trim run folder."""
-    spec = Path(run) / "spec" / "trim"
-    folders = sorted(path for path in spec.glob("*") if path.is_dir()) if spec.is_dir() else []
-    if not folders:
-        raise RecordError(f"{run} holds no trim run")
     cases = {}
-    for folder in folders:
+    for folder in case_folders(run, "trim"):
         match = TRIM_CASE.match(folder.name)
         if not match:
             raise RecordError(f"trim case {folder.name} names no corner and mismatch")

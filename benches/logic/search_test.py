@@ -24,10 +24,10 @@ DECISION_CYCLE = 17
 
 def level_of(word):
     """Array level of a select word, or None for a thermometer that is not one."""
-    eights = word >> 3
-    if eights not in (0b000, 0b001, 0b011, 0b111):
+    try:
+        return readout.level_of(word)
+    except ValueError:
         return None
-    return (word & 7) + 8 * bin(eights).count("1")
 
 
 def moved_lines(before, after):
